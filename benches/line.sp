@@ -1,0 +1,54 @@
+* Hearef line regulation: power-up at 2.7 V, then VREF over a supply sweep from 2.7 V to 5.5 V
+
+.include ../cells/hearef.spice
+.include ../cells/hearef_core.spice
+.include ../cells/hearef_amp.spice
+.include ../cells/hearef_pnp.spice
+.include ../cells/hearef_resistors.spice
+.include ../cells/hearef_amp_pair.spice
+.include ../cells/hearef_amp_stage.spice
+.include ../cells/hearef_sources.spice
+.include ../cells/hearef_startup.spice
+.include ../cells/hearef_trim.spice
+.include next_stage.spice
+
+* Supply through 1 Ohm, ramped for the transient and swept for .dc
+vsupply supply 0 dc 2.7 pwl(0 0 10u 2.7)
+rsupply supply vdd_sense 1
+vmeter vdd_sense vdd_pin 0
+
+* Code 0000 through 1 kOhm
+vtrim trim_drive 0 0
+rtrim0 trim_drive trim0 1k
+rtrim1 trim_drive trim1 1k
+rtrim2 trim_drive trim2 1k
+rtrim3 trim_drive trim3 1k
+
+xdut vdd_pin 0 vref trim0 trim1 trim2 trim3 hearef
+xload vref supply 0 hearef_next_stage
+
+.control
+save v(vref) i(vmeter) v(xdut.xstartup.det)
+tran 50n 100u
+meas tran vref_settled avg v(vref) from=90u to=100u
+set settled = $&vref_settled
+
+* Every point of the sweep must be the working state that the ramp reached.
+* The reset is needed because a .dc run straight after the transient lands on a false solution in ngspice 45.
+reset
+dc vsupply 2.7 5.5 0.05
+let current_ua = i(vmeter) * 1e6
+meas dc current_min min current_ua
+meas dc det_max max v(xdut.xstartup.det)
+meas dc vref_max max v(vref)
+meas dc vref_min min v(vref)
+meas dc vref_low find v(vref) at=2.7
+let start_offset_mv = abs(vref_low - $settled) * 1e3
+let vref_change_mv = (vref_max - vref_min) * 1e3
+if (current_min > 10) & (det_max < 0.5) & (vref_min > 1.0) & (vref_max < 1.5) & (start_offset_mv < 0.5)
+  echo "vref_change_mv = $&vref_change_mv"
+else
+  echo "hearef left its working state in the sweep: current $&current_min uA, start-up gate $&det_max V, VREF $&vref_min to $&vref_max V, $&start_offset_mv mV from the powered-up state"
+end
+.endc
+.end

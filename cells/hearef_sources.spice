@@ -1,0 +1,31 @@
+* hearef_sources: cascoded PMOS branches of the core and the output
+
+.subckt hearef_sources VDD VSS pg pcas na nb ntop
+
+* Main sources at Vov 0.4 V and 280 um2, for 0.36% ratio sigma
+xmpa sa pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=14 ad=10 as=10 pd=41 ps=41
+xmpb sb pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=14 ad=10 as=10 pd=41 ps=41
+xmpo so pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=14 ad=10 as=10 pd=41 ps=41
+
+* Cascodes, each in its own n-well at its source
+* L = 4 um because the 2 um bin of the kit has a strong impact-ionisation current (0.6 uA at ss, -40 C, 4 V).
+* pcas is held near 0.75 V from VSS, so the cascodes keep a few hundred mV across them at any supply and the
+* supply lands on the matched main devices, where impact ionisation is equal in every branch.
+xmca na pcas sa sa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xmcb nb pcas sb sb sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xmco ntop pcas so so sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+
+* pcas bias, a quarter-size branch into 750 kOhm, rising with temperature as the cascode Vsg falls
+* Its own cascode on pcas keeps pcas below VDD - Vth while the start-up holds pg low, so the cascodes never cut off.
+xmpc sc pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
+xmcc pcas pcas sc sc sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
+xrp1 pcas rp1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrp3 rp2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=250
+
+* Long nets to the core and the gates on pg
+cwire_na na VSS 60f $ estimated wire load
+cwire_nb nb VSS 60f $ estimated wire load
+cwire_ntop ntop VSS 40f $ estimated wire load
+cwire_pg pg VSS 80f $ estimated wire load
+.ends hearef_sources

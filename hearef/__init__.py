@@ -1,0 +1,1 @@
+"""Hearef, a trimmed 1.235 V bandgap reference on SKY130."""

@@ -1,0 +1,292 @@
+"""Trim search and trimmed temperature coefficient of Hearef, run as a signoff command bench.
+
+One transient deck powers the reference at 27 C and steps the trim pins through
+all 16 codes, and one DC deck sweeps temperature at the chosen code. Figures are
+printed only when every slot and every temperature point shows a working
+reference.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from hearef import trim
+
+PARENTS = ("cells/hearef.spice", "cells/hearef_core.spice", "cells/hearef_amp.spice")
+NEXT_STAGE = "benches/next_stage.spice"
+
+SEARCH_TEMP_C = 27.0
+RAMP_S = 10e-6
+POWER_UP_S = 50e-6
+SLOT_S = 8e-6
+EDGE_S = 20e-9
+READ_MARGIN_S = 100e-9
+FLAT_WINDOW_S = 2e-6
+FLAT_LIMIT_V = 100e-6
+MIN_CURRENT_A = 10e-6
+AGREEMENT_V = 1e-3
+TC_STEP_C = 5
+DECK_TIMEOUT_S = 300
+
+# Counting order of TRIM3..TRIM0, so code 0 is held from power-up and the
+# largest step (0111 to 1000, tap15 to tap0) is among the slots.
+SLOT_CODES = tuple(trim.bits_to_code(format(word, "04b")) for word in range(16))
+
+SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+
+PROBLEM = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+    r"Unable to open input file|^Too (few|many) parameters for subcircuit|\bfailed!")
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+class BenchError(RuntimeError):
+    """A run whose figures can't be trusted."""
+
+
+@dataclass(frozen=True)
+class Slot:
+    code: int
+    start: float
+    read: float
+
+
+@dataclass(frozen=True)
+class Settings:
+    root: Path
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    corner: str
+
+
+def settings(environ: dict[str, str], root: Path) -> Settings:
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run this as a signoff command bench")
+    try:
+        vdd = float(environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is {environ['SIGNOFF_VDD']!r}, not a number") from None
+    if not 1.0 < vdd < 6.0:
+        raise BenchError(f"SIGNOFF_VDD is {vdd:g} V, outside 1 V to 6 V")
+    found = Settings(root, Path(environ["SIGNOFF_DIR"]), Path(environ["SIGNOFF_HEADER"]),
+                     Path(environ["SIGNOFF_NETLIST"]), vdd, environ.get("SIGNOFF_CORNER", "?"))
+    for path in (found.header, found.netlist, *(root / name for name in (*PARENTS, NEXT_STAGE))):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    if not found.folder.is_dir():
+        raise BenchError(f"SIGNOFF_DIR {found.folder} is not a folder")
+    return found
+
+
+# Decks
+
+def slots() -> list[Slot]:
+    starts = [0.0] + [POWER_UP_S + index * SLOT_S for index in range(len(SLOT_CODES) - 1)]
+    ends = starts[1:] + [starts[-1] + SLOT_S]
+    return [Slot(code, start, end - READ_MARGIN_S) for code, start, end in zip(SLOT_CODES, starts, ends)]
+
+
+def _us(seconds: float) -> str:
+    return f"{seconds * 1e6:.6g}u"
+
+
+def pin_wave(pin: int, schedule: list[Slot], vdd: float) -> str:
+    level = trim.pin_level(schedule[0].code, pin)
+    points = [f"0 {level * vdd:g}"]
+    for slot in schedule[1:]:
+        new = trim.pin_level(slot.code, pin)
+        if new != level:
+            points.append(f"{_us(slot.start)} {level * vdd:g} {_us(slot.start + EDGE_S)} {new * vdd:g}")
+            level = new
+    return f"pwl({' '.join(points)})"
+
+
+def _includes(run: Settings) -> str:
+    paths = [run.header, run.netlist, *(run.root / name for name in PARENTS), run.root / NEXT_STAGE]
+    return "\n".join(f'.include "{path}"' for path in paths)
+
+
+def _circuit(supply: str, pins: list[str]) -> str:
+    lines = [f"vsupply supply 0 {supply}", "rsupply supply vdd_sense 1", "vmeter vdd_sense vdd 0"]
+    for pin, source in enumerate(pins):
+        lines += [f"vtrim{pin} trim{pin}_drive 0 {source}", f"rtrim{pin} trim{pin}_drive trim{pin} 1k"]
+    lines += ["xdut vdd 0 vref trim0 trim1 trim2 trim3 hearef", "xnext vref supply 0 hearef_next_stage"]
+    return "\n".join(lines)
+
+
+def search_deck(run: Settings, schedule: list[Slot]) -> str:
+    stop = schedule[-1].read + READ_MARGIN_S
+    return f"""* Hearef trim search at {SEARCH_TEMP_C:g} C, corner {run.corner}
+{_includes(run)}
+
+* The header holds the corner's temperature, and the search is always at 27 C.
+.temp {SEARCH_TEMP_C:g}
+
+{_circuit(f"pwl(0 0 {_us(RAMP_S)} {run.vdd:g})", [pin_wave(pin, schedule, run.vdd) for pin in range(4)])}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) i(vmeter)
+tran 50n {_us(stop)}
+wrdata search.txt v(vref) i(vmeter)
+.endc
+.end
+"""
+
+
+def tc_deck(run: Settings, code: int) -> str:
+    levels = [f"{trim.pin_level(code, pin) * run.vdd:g}" for pin in range(4)]
+    low, high = trim.TEMP_RANGE_C
+    return f"""* Hearef VREF over temperature at code {code} ({trim.code_to_bits(code)}), corner {run.corner}
+{_includes(run)}
+.temp {SEARCH_TEMP_C:g}
+
+{_circuit(f"{run.vdd:g}", levels)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) i(vmeter)
+dc temp {low:g} {high:g} {TC_STEP_C:g}
+wrdata tc.txt v(vref) i(vmeter)
+.endc
+.end
+"""
+
+
+# Running and logs
+
+def log_problems(text: str) -> list[str]:
+    return [line.strip()[:200] for line in text.split("\n") if PROBLEM.search(line)]
+
+
+def analysis_temperatures(text: str) -> list[float]:
+    return [float(value) for value in TEMPERATURE.findall(text)]
+
+
+def run_deck(run: Settings, name: str, deck: str) -> str:
+    path = run.folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ)
+    if not environment.get("SPICE_USERINIT_DIR"):
+        (run.folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(run.folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=run.folder, env=environment, capture_output=True,
+                              text=True, timeout=DECK_TIMEOUT_S)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"the {name} deck ran past {DECK_TIMEOUT_S} s") from None
+    text = done.stdout + done.stderr
+    (run.folder / f"{name}.log").write_text(text)
+    problems = log_problems(text)
+    if problems:
+        raise BenchError(f"ngspice, {name} deck: {problems[0]} (see {run.folder / name}.log)")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode} on the {name} deck (see {run.folder / name}.log)")
+    if not analysis_temperatures(text):
+        raise BenchError(f"the {name} deck ran no analysis (see {run.folder / name}.log)")
+    if "Transient op finished" in text:
+        print(f"trim_bench: the {name} deck's operating point converged only by the transient fallback", file=sys.stderr)
+    return text
+
+
+# Operating point checks
+
+def _column(table: dict[str, np.ndarray], name: str, where: str) -> np.ndarray:
+    if name not in table:
+        raise BenchError(f"the {where} table has no column {name}")
+    return table[name]
+
+
+def _working(vref: float, current: float, where: str) -> None:
+    low, high = trim.VREF_WINDOW_V
+    if current < MIN_CURRENT_A:
+        raise BenchError(f"supply current {current * 1e6:.3g} uA at {where}, so the reference is not in its working state")
+    if not low <= vref <= high:
+        raise BenchError(f"VREF {vref:.6g} V at {where}, outside {low:g} V to {high:g} V")
+
+
+def search_readings(table: dict[str, np.ndarray], schedule: list[Slot]) -> dict[int, float]:
+    """VREF at the end of every slot, after checking the slot's current, window and settling."""
+    time = _column(table, "time", "search")
+    vref = _column(table, "v(vref)", "search")
+    current = _column(table, "i(vmeter)", "search")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("the search table's time is not increasing")
+    if time[-1] < schedule[-1].read:
+        raise BenchError(f"the search ran to {time[-1] * 1e6:.4g} us, short of the last slot")
+
+    readings = {}
+    for slot in schedule:
+        where = f"code {slot.code} ({trim.code_to_bits(slot.code)}), {slot.read * 1e6:.4g} us"
+        value = float(np.interp(slot.read, time, vref))
+        _working(value, float(np.interp(slot.read, time, current)), where)
+        window = (time > slot.read - FLAT_WINDOW_S) & (time < slot.read)
+        tail = np.concatenate([vref[window], np.interp([slot.read - FLAT_WINDOW_S, slot.read], time, vref)])
+        if tail.max() - tail.min() > FLAT_LIMIT_V:
+            raise BenchError(f"VREF still moves {(tail.max() - tail.min()) * 1e3:.3g} mV in the last "
+                             f"{FLAT_WINDOW_S * 1e6:g} us of the slot at {where}")
+        readings[slot.code] = value
+    return readings
+
+
+def tc_sweep(table: dict[str, np.ndarray]) -> list[tuple[float, float]]:
+    temps = _column(table, "temp-sweep", "temperature")
+    vref = _column(table, "v(vref)", "temperature")
+    current = _column(table, "i(vmeter)", "temperature")
+    for temp, value, supply in zip(temps, vref, current):
+        _working(float(value), float(supply), f"{temp:g} C")
+    return list(zip(temps.tolist(), vref.tolist()))
+
+
+# Bench
+
+def measure(run: Settings) -> dict[str, float]:
+    schedule = slots()
+    text = run_deck(run, "search", search_deck(run, schedule))
+    temperatures = analysis_temperatures(text)
+    if any(abs(temp - SEARCH_TEMP_C) > 1e-6 for temp in temperatures):
+        raise BenchError(f"the search ran at {', '.join(f'{temp:g}' for temp in temperatures)} C, not {SEARCH_TEMP_C:g} C")
+    readings = search_readings(trim.read_table(run.folder / "search.txt"), schedule)
+    code = trim.choose_code(readings.items())
+
+    run_deck(run, "tc", tc_deck(run, code))
+    sweep = tc_sweep(trim.read_table(run.folder / "tc.txt"))
+    tc_ppm = trim.box_tc_ppm(sweep)
+
+    # Both decks hold the same circuit and seed, so a DC point far from the
+    # transient's value means a second DC solution or a different sample.
+    at_room = float(np.interp(SEARCH_TEMP_C, *zip(*sweep)))
+    if abs(at_room - readings[code]) > AGREEMENT_V:
+        raise BenchError(f"VREF at code {code} is {readings[code]:.6g} V in the transient and {at_room:.6g} V "
+                         f"in the DC sweep at {SEARCH_TEMP_C:g} C")
+    return {"vref_untrimmed_v": readings[0], "vref_trimmed_v": readings[code], "tc_ppm": tc_ppm, "trim_code": code}
+
+
+def main() -> int:
+    try:
+        figures = measure(settings(dict(os.environ), Path.cwd()))
+    except (BenchError, trim.TrimError) as problem:
+        print(f"trim_bench: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
