@@ -3,8 +3,9 @@
 .subckt hearef_amp_pair VDD VSS inn inp tail fa fb nbias mir out1
 
 * Input pair, 1200 um2 a device for 0.35 mV sigma, n-well on tail
-xmia fa inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=60 l=20 ad=30 as=30 pd=121 ps=121
-xmib fb inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=60 l=20 ad=30 as=30 pd=121 ps=121
+* W/L = 33 puts the pair in weak inversion, so its gm outweighs the sinks and the mirror in the offset.
+xmia fa inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=200 l=6 ad=100 as=100 pd=401 ps=401
+xmib fb inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=200 l=6 ad=100 as=100 pd=401 ps=401
 
 * Folding sinks, 3 uA each
 xmsa fa nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=15 ad=7.5 as=7.5 pd=31 ps=31

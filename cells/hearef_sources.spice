@@ -9,19 +9,19 @@ xmpo so pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=14 ad=10 as=10 pd=41 ps=4
 
 * Cascodes, each in its own n-well at its source
 * L = 4 um because the 2 um bin of the kit has a strong impact-ionisation current (0.6 uA at ss, -40 C, 4 V).
-* pcas is held near 0.75 V from VSS, so the cascodes keep a few hundred mV across them at any supply and the
+* pcas is held near 0.55 V from VSS, so the cascodes keep a few hundred mV across them at any supply and the
 * supply lands on the matched main devices, where impact ionisation is equal in every branch.
 xmca na pcas sa sa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 xmcb nb pcas sb sb sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 xmco ntop pcas so so sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 
-* pcas bias, a quarter-size branch into 750 kOhm, rising with temperature as the cascode Vsg falls
+* pcas bias, a quarter-size branch into 550 kOhm, rising with temperature as the cascode Vsg falls
+* 550 kOhm splits the margins at 2.7 V: 0.3 V on the main devices at ff, 125 C and on the output cascode at ss, -40 C.
 * Its own cascode on pcas keeps pcas below VDD - Vth while the start-up holds pg low, so the cascodes never cut off.
 xmpc sc pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
 xmcc pcas pcas sc sc sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
-xrp1 pcas rp1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
-xrp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
-xrp3 rp2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrp1 pcas rp1 VSS sky130_fd_pr__res_high_po w=0.35 l=275
+xrp2 rp1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=275
 
 * Long nets to the core and the gates on pg
 cwire_na na VSS 60f $ estimated wire load

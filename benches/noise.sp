@@ -1,0 +1,52 @@
+* Hearef output noise at code 0000, read at tap8 and at VREF
+
+.include ../cells/hearef.spice
+.include ../cells/hearef_core.spice
+.include ../cells/hearef_amp.spice
+.include ../cells/hearef_pnp.spice
+.include ../cells/hearef_resistors.spice
+.include ../cells/hearef_amp_pair.spice
+.include ../cells/hearef_amp_stage.spice
+.include ../cells/hearef_sources.spice
+.include ../cells/hearef_startup.spice
+.include ../cells/hearef_trim.spice
+.include next_stage.spice
+
+.param vdd=3.3
+
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply vdd_sense 1
+vmeter vdd_sense vdd_pin 0
+vtrim trim_drive 0 0
+rtrim0 trim_drive trim0 1k
+rtrim1 trim_drive trim1 1k
+rtrim2 trim_drive trim2 1k
+rtrim3 trim_drive trim3 1k
+xdut vdd_pin 0 vref trim0 trim1 trim2 trim3 hearef
+xload vref supply 0 hearef_next_stage
+
+.control
+op
+let current_ua = i(vmeter) * 1e6
+let vref_op = v(vref)
+let det_op = v(xdut.xstartup.det)
+if (current_ua > 10) & (vref_op > 1.0) & (vref_op < 1.5) & (det_op < 0.5)
+
+* The tree's fully-on NMOS switches have negative thermal noise in the kit's model, so tap8 is the figure.
+  noise v(xdut.tap8) vsupply dec 10 10 100k
+  setplot noise2
+  let noise_tap8_uv = onoise_total * 1e6
+  echo "noise_tap8_uv = $&noise_tap8_uv"
+  setplot noise1
+  display
+  noise v(vref) vsupply dec 10 10 100k
+  setplot noise4
+  let noise_vref_uv = onoise_total * 1e6
+  echo "noise_vref_uv = $&noise_vref_uv"
+  setplot noise3
+  display
+else
+  echo "hearef is not in its working state: current $&current_ua uA, VREF $&vref_op V, start-up gate $&det_op V"
+end
+.endc
+.end
