@@ -21,9 +21,26 @@ Hearef is a trimmed 1.235 V bandgap reference for a battery and USB power-manage
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated junction and wire loads), since the core is not drawn yet. The rows are from `signoff run signoff/hearef.toml` of RUN_COMMIT on 2026-12-25 (report in build/signoff/hearef/report.json), over the corners tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 125 C, low R and C), with each row's own supplies and temperatures.
+Every figure below is from the schematic (transistors with estimated junction and wire loads), since the core is not drawn yet. The rows are from `signoff run signoff/hearef.toml` of commit 9e4e34e on 2026-12-25, as run by .ci/run in a clean clone (report in build/signoff/hearef/report.json), over the corners tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 125 C, low R and C), with each row's own supplies and temperatures.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| VREF at code 0, typical | 1.2165 V to 1.2535 V | 1.2340 V | tt |
+| VREF at code 0, every corner, 2.7 V and 5.5 V | 1.198 V to 1.272 V | 1.2297 V | ss_cold, 5.5 V |
+| Line regulation, 2.7 V to 5.5 V | at most 5 mV | 0.30 mV | ss_cold, -40 C |
+| Temperature coefficient after trim | at most 70 ppm/C | 26.8 ppm/C | ff_hot, 3.3 V |
+| PSRR at 1 kHz | at least 50 dB | 64.8 dB | ss_cold, 5.5 V |
+| Loop phase margin, loaded | at least 50 deg | 74.5 deg | ff_hot, 2.7 V |
+| Settling to 1% from a 10 us ramp | at most 50 us | 17.2 us | ss_cold, 2.7 V |
+| Trimmed VREF at 27 C, 30 mismatch samples | 1.22265 V to 1.24735 V | 1.2369 V (all within 1.2332 V to 1.2369 V) | tt, 3.3 V |
+| Supply current | at most 40 uA | 27.6 uA | tt |
+| Model against transistors | at most 1 mV | not built | |
+| Untrimmed VREF sigma (reported) | none | 9.9 mV | tt, 30 samples |
+| Trimmed temperature coefficient across mismatch (stretch, model) | at most 90 ppm/C | not built | |
+| PSRR at 100 kHz (stretch) | at least 30 dB | 34.6 dB | ss_cold, 2.7 V |
+| Code 0 within 2 mV of 1.235 V (project row) | 1.233 V to 1.237 V | 1.2340 V | tt |
+| Start-up pull-down gate after settling (project row) | at most 0.2 V | 0.028 V | ss_cold, 5.5 V |
+| DC loop gain, with its sign (project row) | at least 1000 | 18600 | ss_cold, 5.5 V |
 
 The recorded runs of `make records` on the same tree gave: V_EB of one PNP at 4 uA of 0.716 V (tt), 0.836 V (ss_cold) and 0.527 V (ff_hot); output noise at tap8 from 10 Hz to 100 kHz of 175 uV rms at tt (173 to 179 uV over the corners), equal at VREF; VREF excursions of 23 mV for a 0.5 V step in 0.5 us and 7.4 mV for 2.7 V to 5.5 V in 10 us at tt (up to 24.9 mV and 8.2 mV at ss_cold), with no shift after settling; and the trim tree alone selecting every tap within 2 uV.
 
