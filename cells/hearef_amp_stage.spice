@@ -21,7 +21,7 @@ xmcs out out1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=8 ad=100 as=100 pd=40
 xmsk out nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=15 ad=10 as=10 pd=41 ps=41
 
 * Miller compensation
-xcc out zc sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, crossover near 110 kHz
+xcc out zc sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, crossover near 180 kHz
 xrz zc out1 VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ about 4/gm2, small enough that gm1 Rz leaves no plateau above 0 dB
 
 * Holds the second stage off while starting

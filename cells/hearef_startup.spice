@@ -6,7 +6,7 @@
 xms ss pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
 xmsc sense pcas ss ss sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
 
-* Sink across the detector's Vgs
+* Sink, 2 MOhm across the detector's Vgs, so the release point does not follow VDD
 xrk1 sense rk1 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xrk2 rk1 rk2 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xrk3 rk2 rk3 VSS sky130_fd_pr__res_high_po w=0.35 l=500
