@@ -1,16 +1,6 @@
 * Hearef line regulation: power-up at 2.7 V, then VREF over a supply sweep from 2.7 V to 5.5 V
 
-.include ../cells/hearef.spice
-.include ../cells/hearef_core.spice
-.include ../cells/hearef_amp.spice
-.include ../cells/hearef_pnp.spice
-.include ../cells/hearef_resistors.spice
-.include ../cells/hearef_amp_pair.spice
-.include ../cells/hearef_amp_stage.spice
-.include ../cells/hearef_sources.spice
-.include ../cells/hearef_startup.spice
-.include ../cells/hearef_trim.spice
-.include next_stage.spice
+.include hearef_cells.spice
 
 * Supply through 1 Ohm, ramped for the transient and swept for .dc
 vsupply supply 0 dc 2.7 pwl(0 0 10u 2.7)

@@ -1,16 +1,6 @@
 * Hearef output noise at code 0000, read at tap8 and at VREF
 
-.include ../cells/hearef.spice
-.include ../cells/hearef_core.spice
-.include ../cells/hearef_amp.spice
-.include ../cells/hearef_pnp.spice
-.include ../cells/hearef_resistors.spice
-.include ../cells/hearef_amp_pair.spice
-.include ../cells/hearef_amp_stage.spice
-.include ../cells/hearef_sources.spice
-.include ../cells/hearef_startup.spice
-.include ../cells/hearef_trim.spice
-.include next_stage.spice
+.include hearef_cells.spice
 
 .param vdd=3.3
 

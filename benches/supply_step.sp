@@ -1,16 +1,6 @@
 * Hearef supply steps: 3.3 V to 3.8 V in 0.5 us and 2.7 V to 5.5 V in 10 us, up and back down
 
-.include ../cells/hearef.spice
-.include ../cells/hearef_core.spice
-.include ../cells/hearef_amp.spice
-.include ../cells/hearef_pnp.spice
-.include ../cells/hearef_resistors.spice
-.include ../cells/hearef_amp_pair.spice
-.include ../cells/hearef_amp_stage.spice
-.include ../cells/hearef_sources.spice
-.include ../cells/hearef_startup.spice
-.include ../cells/hearef_trim.spice
-.include next_stage.spice
+.include hearef_cells.spice
 
 * Ramp to 3.3 V, small steps at 100 us and 200 us, 2.7 V at 300 us, large steps at 400 us and 500 us
 vsupply supply 0 pwl(0 0 10u 3.3 100u 3.3 100.5u 3.8 200u 3.8 200.5u 3.3 290u 3.3 290.5u 2.7 400u 2.7 410u 5.5 500u 5.5 510u 2.7 600u 2.7)
