@@ -1,5 +1,9 @@
 # Hearef: transistor-level bandgap reference on SKY130
 
+# A failed simulation must stop make even where its output is piped through tee.
+SHELL := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS := build/records
@@ -27,14 +31,14 @@ netlist:
 
 # Every configuration, whole; a FAIL stops make.
 signoff:
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@for config in $(CONFIGS); do signoff run $$config; done
 
 # Recorded runs outside CI, one corner each unless named
 records: veb noise supply_step trim_tree
 
 veb noise supply_step trim_tree:
 	@mkdir -p $(RECORDS)
-	@set -e; for corner in tt ss_cold ff_hot; do \
+	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/hearef.toml $@ --corner $$corner --out build/sim_$@_$$corner; \
 	done | tee $(RECORDS)/$@.log
 
