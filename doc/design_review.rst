@@ -45,7 +45,7 @@ The plan of Hearef was reviewed before design work by reviewers who had no part 
    * - 7
      - Copying the amplifier's bias from pg closes local loops through pg, so a loop broken at pg can read a negative DC loop gain.
      - hazard
-     - The loop bench breaks between the amplifier's output and pg with every pg-gated device on the pg side, and uses Tian's double injection, so the loading of pg is kept. The weak-inversion second stage keeps the local loop through nbias well below unity.
+     - The loop bench breaks between the amplifier's output and pg with every pg-gated device on the pg side, and uses Tian's double injection, so the loading of pg is kept. The second stage runs in weak inversion so that its gm outweighs the pg copies that bias its sink. In a scratch loop run with pg held by an ideal source the margin was about 20 degrees higher, which is what the local loops still cost.
      - loop: the project row loop_gain_sign holds the DC loop gain positive and above 1000 at every corner and supply (18600 worst); phase_margin
    * - 8
      - .noise read at VREF passes through the tree's fully-on NMOS switches, which the kit gives negative thermal noise, so the figure reads low or nan.
