@@ -21,7 +21,7 @@ Hearef is a trimmed 1.235 V bandgap reference for a battery and USB power-manage
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated junction and wire loads), since the core is not drawn yet. The rows are from `signoff run signoff/hearef.toml` of commit 9e4e34e on 2026-12-25, as run by .ci/run in a clean clone, and gave the same figures again at d298a67 and ed68e02, whose changes were to comments and to how the benches include the cells (report in build/signoff/hearef/report.json), over the corners tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 125 C, low R and C), with each row's own supplies and temperatures.
+Every figure below is from the schematic (transistors with estimated junction and wire loads), since the core is not drawn yet. The rows are from `signoff run signoff/hearef.toml` of commit 9e4e34e on 2026-12-25, as run by .ci/run in a clean clone, and gave the same figures again at d298a67, ed68e02 and 62953fd, whose changes were to comments, to how the benches include the cells, to the Makefile shell and to docs (report in build/signoff/hearef/report.json), over the corners tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 125 C, low R and C), with each row's own supplies and temperatures.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
