@@ -5,7 +5,8 @@
 .param vdd=3.3 vprobe=1 iprobe=0
 
 vsupply supply 0 {vdd}
-rsupply supply vdd_pin 1
+rsupply supply vdd_sense 1
+vmeter vdd_sense vdd_pin 0
 vtrim trim_drive 0 0
 rtrim0 trim_drive trim0 1k
 rtrim1 trim_drive trim1 1k
@@ -15,8 +16,8 @@ rtrim3 trim_drive trim3 1k
 * The amplifier drives pgo; pg and every device gated by it stay on the far side of the probe.
 xcore na nb ntop tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 0 hearef_core
 xsources vdd_pin 0 pg pcas na nb ntop hearef_sources
-xamp vdd_pin 0 na nb pg pgo startb hearef_amp
-xstartup vdd_pin 0 pg pcas startb hearef_startup
+xamp vdd_pin 0 na nb pgo startb ready hearef_amp
+xstartup vdd_pin 0 pg pcas startb ready hearef_startup
 xtrim vdd_pin 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 trim0 trim1 trim2 trim3 vref hearef_trim
 xload vref supply 0 hearef_next_stage
 
@@ -26,7 +27,7 @@ iprobe 0 pg dc 0 ac {iprobe}
 
 .control
 op
-let current_ua = -i(vsupply) * 1e6
+let current_ua = i(vmeter) * 1e6
 let vref_op = v(vref)
 let det_op = v(xstartup.det)
 

@@ -1,29 +1,65 @@
-* hearef_amp_stage: bias, cascodes and second stage of the error amplifier
+* hearef_amp_stage: bias, cascodes, second stage and output clamp of the error amplifier
 
-.subckt hearef_amp_stage VDD VSS bias out startb tail fa fb nbias mir out1
+.subckt hearef_amp_stage VDD VSS inn out startb ready tail fa fb nbias mir out1
 
-* Tail, 4 uA at the core's current density
-xmt tail bias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=14 ad=10 as=10 pd=41 ps=41
+* Bias, 1 uA of Vgs over 850 kOhm
+* The amplifier keeps its own bias rather than a copy of pg, so no bias grows as pg falls at power-up.
+xmn1 bn bc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+xmn2 pbias bn bc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+xrb1 bc rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=425
+xrb2 rb1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=425
+xmp1 pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
+xmp2 bn pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
+xmkick bn startb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ starts the bias while startb is low
 
-* Bias copies, 0.5 uA each
-xmbn nbias bias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
-xmdn nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=15 ad=1.25 as=1.25 pd=6 ps=6
-xmbc ncas bias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
-xmdc ncas ncas VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.5 as=0.5 pd=3 ps=3 $ weak, so the sinks keep about 0.35 V
+* Tail, 4 uA
+xmt tail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=14 ad=10 as=10 pd=41 ps=41
+
+* Sink bias, 2.4 uA into a copy of the sink stack, so the 3 pF of sink gates charges in about 2 us
+xmbn nbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=14 ad=6 as=6 pd=25 ps=25
+xmdn1 nbias nbias dn VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4 as=4 pd=17 ps=17
+xmdn2 dn nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4 as=4 pd=17 ps=17
+
+* Ready, high while a 1/8 replica of the tail and of one input device carries more than half its 0.5 uA
+xmtr rtail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
+xmir ready inn rtail rtail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=20 as=20 pd=81 ps=81
+xmrs1 ready nbias rs VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmrs2 rs nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmrl ready ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ keeps ready low with no bias
+
+* Cascode bias
+* The diode matches the cascodes' density and body, so the folding nodes sit at 0.5 uA x 1.3 MOhm, about 0.65 V.
+xmbc ncas pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
+xmdc ncas ncas rc VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
+xrc1 rc rc1 VSS sky130_fd_pr__res_high_po w=0.35 l=650
+xrc2 rc1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=650
 
 * Folded cascodes
-xmca mir ncas fa VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
-xmcb out1 ncas fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
+xmca mir ncas fa VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+xmcb out1 ncas fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
 
-* Second stage, 4 uA, densities matched to the mirror and the nbias diode
-* The PMOS runs in weak inversion because its gm must outweigh the copies of pg that bias the sink, or the local loop through nbias reaches unity near the crossover.
+* Second stage, 4 uA
+* Weak inversion, so a small move of out1 gives a large pull-up on pg, and the density of the mirror load,
+* so out1 sits at the mirror's voltage and both cascodes see the same Vds. With unequal Vds their
+* impact-ionisation currents differ above 4 V and the offset rose by 0.13 mV at 5.5 V.
 xmcs out out1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=8 ad=100 as=100 pd=401 ps=401
-xmsk out nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=15 ad=10 as=10 pd=41 ps=41
+xmsk out nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.3 l=10 ad=1.65 as=1.65 pd=7.6 ps=7.6
 
 * Miller compensation
-xcc out zc sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, crossover near 180 kHz
+xcc out zc sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF
 xrz zc out1 VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ about 4/gm2, small enough that gm1 Rz leaves no plateau above 0 dB
 
-* Holds the second stage off while starting
-xmst out1 startb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+* Output clamp
+* A replica of the second stage at 1/8 compares itself with 0.15 uA. When the first stage drives out1 towards VDD,
+* xmpd holds the second stage at about 1.2 uA, so Cc never charges to a voltage that the loop must later slew back
+* while every branch overshoots.
+xmr clamp out1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=8 ad=12.5 as=12.5 pd=51 ps=51
+xmrn1 clamp nbias rn VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+xmrn2 rn nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+xmpd out1 clamp pdn out1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+xrpd pdn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+
+* Holds the second stage near its clamp while starting, with 5 uA that the clamp overrides
+xmsh out1 startb hold VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+xmhs hold pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=7 ad=6.25 as=6.25 pd=26 ps=26
 .ends hearef_amp_stage

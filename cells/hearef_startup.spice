@@ -1,6 +1,6 @@
-* hearef_startup: pulls pg down until the core carries current
+* hearef_startup: holds the core at a preset current until the amplifier can take over
 
-.subckt hearef_startup VDD VSS pg pcas startb
+.subckt hearef_startup VDD VSS pg pcas startb ready
 
 * Sense copy, a quarter of a core branch
 xms ss pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
@@ -10,8 +10,22 @@ xmsc sense pcas ss ss sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 p
 xrk1 sense rk1 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xrk2 rk1 rk2 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xrk3 rk2 rk3 VSS sky130_fd_pr__res_high_po w=0.35 l=500
-xrk4 rk3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500
-xmdet det sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+xrk4 rk3 rk4 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+
+* Hysteresis, a further 2 MOhm shorted while starting
+* Once released, the detector holds at half the release current, so the loop's own settling can't
+* hand the core back to the start-up.
+xrk5 rk4 rk5 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrk6 rk5 rk6 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrk7 rk6 rk7 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrk8 rk7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xmhy rk4 det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+
+* Release needs the core current and the amplifier's ready together
+* ready comes from a replica of the amplifier's tail and input device, which at ss, -40 C carries current
+* only above about 2.3 V, while the core can run from about 1.8 V.
+xmdet det sense armed VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+xmready armed ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 xmup1 det VSS upm VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ always on, so det is high with no core current
 xmup2 upm VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
@@ -19,7 +33,10 @@ xmup2 upm VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 p
 xmip startb det VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 xmin startb det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 
-* Limited pull-down on pg
-xrlim pg pdn VSS sky130_fd_pr__res_high_po w=0.35 l=200
-xmpd pdn det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+* Preset of pg while starting
+* A diode-connected copy of a core source is switched onto pg, so the amplifier's sink pulls pg only to the
+* Vsg that gives about 0.7 of the branch current. The core never runs above its final current while it waits.
+xmpre preset pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=14 ad=10 as=10 pd=41 ps=41
+xmtn preset det pg VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+xmtp preset startb pg VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 .ends hearef_startup
