@@ -7,8 +7,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS := build/records
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all test unit signoff resistors netlist records veb noise supply_step trim_tree clean
+.PHONY: all test unit signoff layout resistors netlist records veb noise supply_step trim_tree trim_step supply_dip_fast crossings clean
 
 all: cells/hearef_resistors.spice
 	@mkdir -p build
@@ -21,10 +23,18 @@ cells/hearef_resistors.spice: cells/make_resistors.py
 resistors:
 	$(PYTHON) cells/make_resistors.py
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Drawn leaves, one Magic script each
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "$< wrote no $@ (see build/layout/$*.log)" >&2; exit 1; }
 
 netlist:
 	$(PYTHON) -m hearef.netlist cells
@@ -34,13 +44,25 @@ signoff:
 	@for config in $(CONFIGS); do signoff run $$config; done
 
 # Recorded runs outside CI, one corner each unless named
-records: veb noise supply_step trim_tree
+records: veb noise supply_step trim_tree trim_step supply_dip_fast
 
-veb noise supply_step trim_tree:
+veb noise supply_step trim_tree trim_step:
 	@mkdir -p $(RECORDS)
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/hearef.toml $@ --corner $$corner --out build/sim_$@_$$corner; \
 	done | tee $(RECORDS)/$@.log
+
+# The supply dips with 1 us edges
+supply_dip_fast:
+	@mkdir -p $(RECORDS)
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/hearef.toml supply_dip --corner $$corner --at vdd=3.3 --at edge=1u --out build/sim_$@_$$corner; \
+	done | tee $(RECORDS)/$@.log
+
+# Every block's shortest bench at the crossings of the specification's ranges
+crossings: layout
+	@mkdir -p $(RECORDS)
+	signoff run crossings/hearef_crossings.toml | tee $(RECORDS)/crossings.log
 
 clean:
 	rm -rf build

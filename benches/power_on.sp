@@ -29,16 +29,19 @@ let input_difference = v(xdut.nb) - v(xdut.na)
 meas tran input_error avg input_difference from=140u to=150u
 let band = abs(v(vref) - vref_final) / vref_final
 meas tran settle when band=0.01 cross=last
+meas tran vref_max max v(vref)
 
 * A zero-current state also settles, so the operating point is checked first.
 let current_ua = supply_current * 1e6
 let settle_us = settle * 1e6
 let det_v = det_final
 let input_error_mv = input_error * 1e3
+let peak_pct = (vref_max / vref_final - 1) * 100
 if (current_ua > 10) & (vref_final > 1.0) & (vref_final < 1.5) & (det_v < 0.5)
   echo "vref_v = $&vref_final"
   echo "settle_us = $&settle_us"
   echo "current_ua = $&current_ua"
+  echo "peak_pct = $&peak_pct"
 else
   echo "hearef is not in its working state: current $&current_ua uA, VREF $&vref_final V"
 end

@@ -20,12 +20,16 @@ xmbn nbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=14 ad=6 as=6 pd=25 
 xmdn1 nbias nbias dn VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4 as=4 pd=17 ps=17
 xmdn2 dn nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4 as=4 pd=17 ps=17
 
-* Ready, high while a 1/8 replica of the tail and of one input device carries more than half its 0.5 uA
+* Reference for the clamp, 0.5 uA into a small diode
+* It is up as soon as pbias is, while the sink gates on nbias take microseconds, so the clamp holds out1 from the start.
+xmbq nref pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
+xmdq nref nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=1 as=1 pd=5 ps=5
+
+* Ready, the current of a 1/8 replica of the tail and of one input device, into a diode
+* The replica reads the pair's headroom at the same inn, so ready rises only once the real tail can conduct.
 xmtr rtail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
 xmir ready inn rtail rtail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=20 as=20 pd=81 ps=81
-xmrs1 ready nbias rs VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmrs2 rs nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmrl ready ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ keeps ready low with no bias
+xmrd ready ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 
 * Cascode bias
 * The diode matches the cascodes' density and body, so the folding nodes sit at 0.5 uA x 1.3 MOhm, about 0.65 V.
@@ -54,9 +58,13 @@ xrz zc out1 VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ about 4/gm2, small enoug
 * xmpd holds the second stage at about 1.2 uA, so Cc never charges to a voltage that the loop must later slew back
 * while every branch overshoots.
 xmr clamp out1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=8 ad=12.5 as=12.5 pd=51 ps=51
-xmrn1 clamp nbias rn VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
-xmrn2 rn nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.25 as=0.25 pd=2 ps=2
+xmrn clamp nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
 xmpd out1 clamp pdn out1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+
+* While starting the clamp compares with 0.375 uA, so the second stage already carries 3/4 of the sink's 4 uA
+* when the start-up lets go and pg does not drop at the hand-over.
+xmrw rw startb clamp VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+xmrw1 rw nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.9 l=20 ad=0.45 as=0.45 pd=2.7 ps=2.7
 xrpd pdn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * Holds the second stage near its clamp while starting, with 5 uA that the clamp overrides

@@ -1,4 +1,4 @@
-"""Trim code mapping, trim search, box temperature coefficient and ngspice tables."""
+"""Trim code mapping, trim search, code steps, box temperature coefficient and ngspice tables."""
 
 from __future__ import annotations
 
@@ -75,12 +75,8 @@ def _finite(value: float, what: str) -> float:
     return number
 
 
-def choose_code(readings: Iterable[tuple[int, float]], target: float = TARGET_V,
-                window: tuple[float, float] = VREF_WINDOW_V) -> int:
-    """The code whose VREF is nearest the target, the lower code on a tie.
-
-    readings holds one (code, VREF) pair for every code from -8 to 7.
-    """
+def _by_code(readings: Iterable[tuple[int, float]], window: tuple[float, float]) -> dict[int, float]:
+    """VREF by code, once for every code from -8 to 7, each a number inside the window."""
     found: dict[int, float] = {}
     for code, vref in readings:
         code = _check_code(code)
@@ -93,12 +89,40 @@ def choose_code(readings: Iterable[tuple[int, float]], target: float = TARGET_V,
     missing = [code for code in CODES if code not in found]
     if missing:
         raise TrimError(f"no VREF for trim code(s) {', '.join(map(str, missing))}")
+    return found
 
+
+def choose_code(readings: Iterable[tuple[int, float]], target: float = TARGET_V,
+                window: tuple[float, float] = VREF_WINDOW_V) -> int:
+    """The code whose VREF is nearest the target, the lower code on a tie.
+
+    readings holds one (code, VREF) pair for every code from -8 to 7.
+    """
+    found = _by_code(readings, window)
     best = CODES[0]
     for code in CODES[1:]:
         if abs(found[code] - target) < abs(found[best] - target) - TIE_V:
             best = code
     return best
+
+
+# Code steps
+
+def code_steps(readings: Iterable[tuple[int, float]], window: tuple[float, float] = VREF_WINDOW_V) -> dict[int, float]:
+    """VREF(c + 1) - VREF(c) in volts for c from -8 to 6, keyed by c."""
+    found = _by_code(readings, window)
+    return {code: found[code + 1] - found[code] for code in CODES[:-1]}
+
+
+def step_range(readings: Iterable[tuple[int, float]],
+               window: tuple[float, float] = VREF_WINDOW_V) -> tuple[float, float]:
+    """Smallest and largest step between successive codes, in volts.
+
+    A decode that takes the taps out of order still lets the search find the
+    nearest tap, but it shows here as a negative or a double step.
+    """
+    steps = code_steps(readings, window).values()
+    return min(steps), max(steps)
 
 
 # Box temperature coefficient

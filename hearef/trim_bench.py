@@ -1,9 +1,10 @@
-"""Trim search and trimmed temperature coefficient of Hearef, run as a signoff command bench.
+"""Trim search, code steps and trimmed temperature coefficient of Hearef, run as a signoff command bench.
 
 One transient deck powers the reference at 27 C and steps the trim pins through
-all 16 codes, and one DC deck sweeps temperature at the chosen code. Figures are
-printed only when every slot and every temperature point shows a working
-reference.
+all 16 codes, and one DC deck sweeps temperature at the chosen code. The search
+also gives the step between successive codes and the amplifier's input error.
+Figures are printed only when every slot and every temperature point shows a
+working reference.
 """
 
 from __future__ import annotations
@@ -32,6 +33,8 @@ FLAT_WINDOW_S = 2e-6
 FLAT_LIMIT_V = 100e-6
 MIN_CURRENT_A = 10e-6
 AGREEMENT_V = 1e-3
+OFFSET_SPREAD_V = 0.2e-3
+OFFSET_LIMIT_V = 20e-3
 TC_STEP_C = 5
 DECK_TIMEOUT_S = 300
 
@@ -138,9 +141,9 @@ def search_deck(run: Settings, schedule: list[Slot]) -> str:
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) i(vmeter)
+save v(vref) i(vmeter) v(xdut.na) v(xdut.nb)
 tran 50n {_us(stop)}
-wrdata search.txt v(vref) i(vmeter)
+wrdata search.txt v(vref) i(vmeter) v(xdut.na) v(xdut.nb)
 .endc
 .end
 """
@@ -244,6 +247,22 @@ def search_readings(table: dict[str, np.ndarray], schedule: list[Slot]) -> dict[
     return readings
 
 
+def search_offset(table: dict[str, np.ndarray], schedule: list[Slot]) -> float:
+    """Amplifier input error V(na) - V(nb) in volts, the mean of every slot's reading.
+
+    The trim code sits after the loop, so every slot must read the same error.
+    """
+    time = _column(table, "time", "search")
+    error = _column(table, "v(xdut.na)", "search") - _column(table, "v(xdut.nb)", "search")
+    readings = np.array([np.interp(slot.read, time, error) for slot in schedule])
+    if readings.max() - readings.min() > OFFSET_SPREAD_V:
+        raise BenchError(f"the amplifier input error moves {(readings.max() - readings.min()) * 1e3:.3g} mV "
+                         f"across the trim codes")
+    if abs(readings.mean()) > OFFSET_LIMIT_V:
+        raise BenchError(f"the amplifier input error is {readings.mean() * 1e3:.3g} mV, so the loop does not hold")
+    return float(readings.mean())
+
+
 def tc_sweep(table: dict[str, np.ndarray]) -> list[tuple[float, float]]:
     temps = _column(table, "temp-sweep", "temperature")
     vref = _column(table, "v(vref)", "temperature")
@@ -261,8 +280,11 @@ def measure(run: Settings) -> dict[str, float]:
     temperatures = analysis_temperatures(text)
     if any(abs(temp - SEARCH_TEMP_C) > 1e-6 for temp in temperatures):
         raise BenchError(f"the search ran at {', '.join(f'{temp:g}' for temp in temperatures)} C, not {SEARCH_TEMP_C:g} C")
-    readings = search_readings(trim.read_table(run.folder / "search.txt"), schedule)
+    table = trim.read_table(run.folder / "search.txt")
+    readings = search_readings(table, schedule)
+    offset = search_offset(table, schedule)
     code = trim.choose_code(readings.items())
+    step_min, step_max = trim.step_range(readings.items())
 
     run_deck(run, "tc", tc_deck(run, code))
     sweep = tc_sweep(trim.read_table(run.folder / "tc.txt"))
@@ -274,7 +296,8 @@ def measure(run: Settings) -> dict[str, float]:
     if abs(at_room - readings[code]) > AGREEMENT_V:
         raise BenchError(f"VREF at code {code} is {readings[code]:.6g} V in the transient and {at_room:.6g} V "
                          f"in the DC sweep at {SEARCH_TEMP_C:g} C")
-    return {"vref_untrimmed_v": readings[0], "vref_trimmed_v": readings[code], "tc_ppm": tc_ppm, "trim_code": code}
+    return {"vref_untrimmed_v": readings[0], "vref_trimmed_v": readings[code], "tc_ppm": tc_ppm, "trim_code": code,
+            "step_min_mv": step_min * 1e3, "step_max_mv": step_max * 1e3, "offset_mv": offset * 1e3}
 
 
 def main() -> int:

@@ -117,6 +117,72 @@ def test_unknown_code_fails():
         trim.choose_code(readings("nearest_lower.csv") + [(8, 1.235)])
 
 
+# Code steps
+
+STEP_V = 3.9e-3
+
+
+def ladder(steps, start=1.2):
+    """(code, VREF) pairs from code -8 upwards, each step as given."""
+    pairs = [(trim.CODES[0], start)]
+    for code, step in zip(trim.CODES[1:], steps):
+        pairs.append((code, pairs[-1][1] + step))
+    return pairs
+
+
+def uneven_steps():
+    steps = [STEP_V] * 15
+    steps[3] = 2.5e-3
+    steps[11] = 5.0e-3
+    return steps
+
+
+def test_code_steps_known_answer():
+    found = trim.code_steps(ladder(uneven_steps()))
+    assert list(found) == list(trim.CODES[:-1])
+    assert found[-5] == pytest.approx(2.5e-3, abs=1e-12)
+    assert found[3] == pytest.approx(5.0e-3, abs=1e-12)
+    assert found[0] == pytest.approx(STEP_V, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", ["as listed", "reversed"])
+def test_step_range_uneven(order):
+    pairs = ladder(uneven_steps())
+    if order == "reversed":
+        pairs.reverse()
+    assert trim.step_range(pairs) == pytest.approx((2.5e-3, 5.0e-3), abs=1e-12)
+
+
+def test_step_range_falling_ladder_is_negative():
+    assert trim.step_range(ladder([-STEP_V] * 15, start=1.3)) == pytest.approx((-STEP_V, -STEP_V), abs=1e-12)
+
+
+def test_swapped_decode_shows_in_steps():
+    # TRIM0 and TRIM1 swapped at the tree: code c reads the tap whose bits 0 and 1 are those of c + 8 exchanged.
+    def swapped(tap):
+        return (tap & ~3) | ((tap & 1) << 1) | ((tap >> 1) & 1)
+
+    pairs = [(code, 1.2 + STEP_V * swapped(code + 8)) for code in trim.CODES]
+    intact = ladder([STEP_V] * 15)
+    # The search lands on the same tap through another code, so only the steps show the fault.
+    assert dict(pairs)[trim.choose_code(pairs)] == pytest.approx(dict(intact)[trim.choose_code(intact)], abs=1e-12)
+    assert trim.step_range(pairs) == pytest.approx((-STEP_V, 2 * STEP_V), abs=1e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda pairs: [pair for pair in pairs if pair[0] != 5], "code.* 5"),
+    (lambda pairs: pairs + [pairs[2]], "given twice"),
+    (lambda pairs: pairs[:4] + [(pairs[4][0], math.nan)] + pairs[5:], "nan"),
+    (lambda pairs: pairs[:4] + [(pairs[4][0], "1.21o")] + pairs[5:], "not a number"),
+    (lambda pairs: pairs[:4] + [(pairs[4][0], 0.0)] + pairs[5:], "outside"),
+    (lambda pairs: [("-8", pairs[0][1])] + pairs[1:], "trim code"),
+    (lambda pairs: [], "no VREF"),
+])
+def test_bad_steps_fail(change, message):
+    with pytest.raises(TrimError, match=message):
+        trim.step_range(change(ladder([STEP_V] * 15)))
+
+
 # Box temperature coefficient
 
 # V = 1.2 + s (T - 27) - k (T - 27)^2 peaks at 27 + s / 2k and falls to the far
@@ -188,14 +254,18 @@ def test_bad_table_fails(name, message):
 
 # Bench checks
 
-def search_table(vref_of_code, current=20e-6):
-    """A transient table that steps to each slot's VREF 1 us after the slot starts."""
+def search_table(vref_of_code, current=20e-6, error_of_code=lambda code: 0.8e-3):
+    """A transient table that steps to each slot's VREF and input error 1 us after the slot starts."""
     schedule = trim_bench.slots()
     time = np.linspace(0, schedule[-1].read + trim_bench.READ_MARGIN_S, 20001)
     vref = np.zeros_like(time)
+    error = np.zeros_like(time)
     for slot in schedule:
         vref[time >= slot.start + 1e-6] = vref_of_code(slot.code)
-    return {"time": time, "v(vref)": vref, "i(vmeter)": np.full_like(time, current)}, schedule
+        error[time >= slot.start + 1e-6] = error_of_code(slot.code)
+    nb = np.full_like(time, 0.62)
+    return {"time": time, "v(vref)": vref, "i(vmeter)": np.full_like(time, current),
+            "v(xdut.na)": nb + error, "v(xdut.nb)": nb}, schedule
 
 
 def ramp(code):
@@ -229,6 +299,30 @@ def test_search_unsettled_slot_fails():
     table["v(vref)"][late] += 1e-3
     with pytest.raises(BenchError, match="still moves"):
         trim_bench.search_readings(table, schedule)
+
+
+def test_search_offset_known_answer():
+    table, schedule = search_table(ramp, error_of_code=lambda code: -0.45e-3)
+    assert trim_bench.search_offset(table, schedule) == pytest.approx(-0.45e-3, abs=1e-12)
+
+
+def test_search_offset_moving_with_code_fails():
+    table, schedule = search_table(ramp, error_of_code=lambda code: 1e-3 if code == 7 else 0.0)
+    with pytest.raises(BenchError, match="across the trim codes"):
+        trim_bench.search_offset(table, schedule)
+
+
+def test_search_offset_loop_open_fails():
+    table, schedule = search_table(ramp, error_of_code=lambda code: 0.3)
+    with pytest.raises(BenchError, match="does not hold"):
+        trim_bench.search_offset(table, schedule)
+
+
+def test_search_offset_missing_net_fails():
+    table, schedule = search_table(ramp)
+    del table["v(xdut.nb)"]
+    with pytest.raises(BenchError, match="no column v\\(xdut.nb\\)"):
+        trim_bench.search_offset(table, schedule)
 
 
 def test_tc_sweep_zero_current_fails():
