@@ -10,7 +10,7 @@ RECORDS := build/records
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all test unit signoff layout resistors netlist records veb noise supply_step trim_tree trim_step supply_dip_fast crossings clean
+.PHONY: all test unit signoff layout core_png resistors netlist records veb noise supply_step trim_tree trim_step supply_dip_fast crossings clean
 
 all: cells/hearef_resistors.spice
 	@mkdir -p build
@@ -27,6 +27,10 @@ test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Picture of the drawn core for the docs, from the built layout
+core_png: layout
+	$${PYTHON_EXE:-python3} doc/render_core.py
 
 # Drawn leaves, one Magic script each
 layout: $(LAYOUTS)

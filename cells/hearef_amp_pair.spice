@@ -14,7 +14,7 @@ xmsa2 sa nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps
 xmsb1 fb nbias sb VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
 xmsb2 sb nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=5 as=5 pd=21 ps=21
 
-* Mirror load, 1 uA each, 1600 um2 for 0.2 mV at the input
+* Mirror load, 1 uA each, 1600 um2
 * W/L matches the second stage's density, so out1 rests at the mirror's voltage.
 xmla mir mir VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 ad=50 as=50 pd=201 ps=201
 xmlb out1 mir VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 ad=50 as=50 pd=201 ps=201

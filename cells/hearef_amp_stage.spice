@@ -32,7 +32,8 @@ xmir ready inn rtail rtail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=20 as=20 pd
 xmrd ready ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 
 * Cascode bias
-* The diode matches the cascodes' density and body, so the folding nodes sit at 0.5 uA x 1.3 MOhm, about 0.65 V.
+* The diode matches the cascodes' density and body, so the folding nodes sit near 0.5 uA x 1.3 MOhm, 0.62 V to 0.74 V
+* over the corners, which keeps the sink stacks (Vov about 0.5 V) saturated.
 xmbc ncas pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
 xmdc ncas ncas rc VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
 xrc1 rc rc1 VSS sky130_fd_pr__res_high_po w=0.35 l=650

@@ -34,8 +34,8 @@ xmip startb det VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 
 xmin startb det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 
 * Preset of pg while starting
-* A diode-connected copy of a core source is switched onto pg, so the amplifier's sink pulls pg only to the
-* Vsg that gives about 0.7 of the branch current. The core never runs above its final current while it waits.
+* A quarter-size diode-connected copy of a core source is switched onto pg. It takes the 1 uA that the clamped
+* second stage leaves of the sink's 4 uA, so the core waits near its final current and no higher.
 xmpre preset pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
 xmtn preset det pg VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 xmtp preset startb pg VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5

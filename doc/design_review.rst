@@ -16,7 +16,7 @@ The plan of Hearef was reviewed before design work by reviewers who had no part 
      - A PMOS pair into an NMOS mirror with an NMOS second stage ties the Miller capacitor between pg (which must follow VDD) and a node held to VSS. PSRR then falls as GBW / (10.5 f), about 49 dB at 1 kHz at typical and 10 dB at 100 kHz.
      - breaks psrr_1k and phase_margin
      - The amplifier is referred to VDD. A folded PMOS pair with a PMOS mirror gives out1, a PMOS common-source stage drives pg, and Cc joins out1 and pg. No capacitor from pg to VDD.
-     - psrr from 10 Hz to 10 MHz at every corner and supply (psrr_1k 64.8 dB worst, flat below 1 kHz); loop; ``make supply_step`` for the 3.3 V to 3.8 V and 2.7 V to 5.5 V steps, both ways (recorded, no row)
+     - psrr from 10 Hz to 10 MHz at every corner and supply (psrr_1k 72.8 dB worst in the run of ``signoff run signoff/hearef.toml`` at 79a1d86); loop; ``make supply_step`` for the 3.3 V to 3.8 V and 2.7 V to 5.5 V steps, both ways (recorded, no row)
    * - 2
      - The amplifier stage needed a bias that its parent did not pass down, so a gate floated. A bias copied from pg also cut the second-stage load's gain.
      - breaks every row
@@ -45,17 +45,97 @@ The plan of Hearef was reviewed before design work by reviewers who had no part 
    * - 7
      - Copying the amplifier's bias from pg closes local loops through pg, so a loop broken at pg can read a negative DC loop gain.
      - hazard
-     - The loop bench breaks between the amplifier's output and pg with every pg-gated device on the pg side, and uses Tian's double injection, so the loading of pg is kept. The second stage runs in weak inversion so that its gm outweighs the pg copies that bias its sink. In a scratch loop run with pg held by an ideal source the margin was about 20 degrees higher, which is what the local loops still cost.
-     - loop: the project row loop_gain_sign holds the DC loop gain positive and above 1000 at every corner and supply (18600 worst); phase_margin
+     - The loop bench breaks between the amplifier's output and pg with every pg-gated device on the pg side, and uses Tian's double injection, so the loading of pg is kept. The amplifier now takes its bias from its own source rather than from pg, so these local loops no longer exist.
+     - loop: the project row loop_gain_sign holds the DC loop gain positive and above 1000 at every corner and supply (22256 worst in the run at 79a1d86); phase_margin
    * - 8
      - .noise read at VREF passes through the tree's fully-on NMOS switches, which the kit gives negative thermal noise, so the figure reads low or nan.
      - wrong reported figure
      - Output noise is taken at the selected tap.
-     - ``make noise``: .noise at tap8 and at VREF (both read 175 uV rms from 10 Hz to 100 kHz at typical in the recorded run); the listing of each device's share is pending with the model
-   * - 9
+     - ``make noise``: .noise at tap8 and at VREF (both read the same rms from 10 Hz to 100 kHz in the recorded run); the listing of each device's share is pending with the model
+
+A second review of the plan found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A
      - The first stage's mirror load sat in an undrawn schematic leaf, so DRC, LVS and every extracted row could pass with no layout of the mirror, whose matching and out1 parasitics set the offset and the dominant pole.
      - hides a required layout
      - The PMOS mirror load is in hearef_amp_pair, the drawn leaf, with ports mir and out1.
-     - pending with the drawn core: DRC, LVS and the extracted runs of hearef_amp_pair
+     - ``signoff/hearef_core.toml``: DRC, LVS and extraction of hearef_amp_pair, and its row pair_offset; every row of ``signoff/hearef.toml`` simulates it extracted
 
-Later changes found while designing are in the design notes: the cascode bias referred to VSS, the weak-inversion second stage and input pair, and the cascode length. None of them changes a block's ports.
+Review of the first build
+-------------------------
+
+The first build was reviewed by rerunning its benches with the waveforms kept, by a second set of corners and by a 100-sample trim run. Its numbering follows that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9
+     - VREF overshot at power-up to 2.32 V at typical and 3.90 V at ss, -40 C, 5.5 V, because the second-stage sink copied pg, Cc wound out1 up to VDD and the start-up let go before the amplifier could work. A return from a supply dip below 2 V overshot in the same way.
+     - breaks the chip's regulators and monitors at power-up
+     - The amplifier has its own bias, a replica clamp keeps the second stage from turning off, and the start-up holds pg at a preset current until a replica of the tail reports headroom, with hysteresis on its release (design note on the power-up overshoot).
+     - power_on prints peak_pct, held at most 5% by the project row startup_peak at every corner and at 2.7 V, 3.3 V and 5.5 V; the supply_dip bench and the project row dip_peak, which is not met and is listed in ``signoff/pending`` (design note on the supply dip); ``make supply_dip_fast`` records the 1 us edges
+   * - 10
+     - The amplifier offset sigma was 0.92 mV, so the untrimmed sigma was 9.7 mV and the trimmed TC of 100 samples reached 88.5 ppm/C.
+     - eats the stretch row and the trim range
+     - The pair is 3200 um2 a device, the sinks are two L = 20 um devices in series, and the mirror is 1600 um2 at the second stage's density (design notes on the amplifier offset and on the cascode Vds).
+     - the trim bench prints offset_mv, held at most 0.5 mV sigma over 30 samples by the project row offset_sigma; the project row tc_trimmed_samples holds each of the 30 samples at most 70 ppm/C; pair_offset in ``signoff/hearef_core.toml``
+   * - 11
+     - The loop bench's working-state check read the supply current including the next stage, so it could not fail.
+     - a dead reference can pass
+     - The loop bench meters the reference's own supply.
+     - loop
+   * - 12
+     - A code step from 1000 to 0111 dipped VREF 7.6 mV the wrong way, a slowly ramped pin drew 265 uA and an open pin had no level.
+     - a trim register loaded after power-on sees both
+     - Each pin has a pull-down of 0.1 uA to 0.25 uA and current-starved inverters and gate drivers, so no pin draws more than about 1 uA above the static current at any level.
+     - ``make trim_step`` (recorded: crossing current, pin current, open pin and code-step glitch at three corners)
+
+Review of the plan for the corners, the drawn core and the model
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - A circuit fault that the model reads from its own block runs moves the model by the same amount, and a slip in a drawn leaf's schematic is no longer simulated once the layout is keyed.
+     - the model's planted fault can't be caught
+     - Circuit faults go into undrawn leaves and slips in drawn leaves are layout faults. The model's own VREF row comes with the model.
+     - fault_core_circuit (Miller capacitor a quarter of its size in hearef_amp_stage) against phase_margin; fault_layout against r2_r1_ratio; fault_model_circuit is listed in ``signoff/pending``
+   * - 14
+     - The same seed gives a block deck and the whole reference different mismatch draws.
+     - false disagreement in the model's report
+     - Compare case by case only under named changes, and across mismatch by statistics.
+     - pending with the model
+   * - 15
+     - TRIM0 and TRIM1 swapped at the tree leave code 0 on tap8 and let the search find the same tap by another code, so no row changed.
+     - the trim-decode fault can't be caught
+     - The trim bench prints the smallest and largest step between successive codes.
+     - project rows trim_step_min and trim_step_max at every corner; fault_trim_decode (the TRIM0 and TRIM1 drivers swapped) against trim_step_min
+   * - 16
+     - delta V_BE of the array moves with the corner, so a fixed window either fails a corner or hides a lost Q2, and a unit shorted in R2's fixed part passes LVS.
+     - leaf rows that catch nothing
+     - Rows on corner-free figures: exp(delta V_BE / phiT), R2/R1 at tap8 and the pair's offset sigma.
+     - pnp_ratio, r2_r1_ratio and pair_offset in ``signoff/hearef_core.toml``; fault_layout
+
+Later changes found while designing are in the design notes: the cascode bias referred to VSS, the weak-inversion second stage and input pair, the cascode length, the amplifier's own bias and clamp, and the cascodes' Vds.

@@ -1,6 +1,6 @@
 # Hearef
 
-Hearef is a trimmed 1.235 V bandgap reference for a battery and USB power-management chip on SKY130. It runs from 2.7 V to 5.5 V on g5v0d10v5 devices and feeds the chip's regulators and supply monitors. The core is the three-branch bandgap with a 1:8 pnp_05v5 pair and res_high_po R1 and R2, but a two-stage Miller error amplifier, rather than a bare current mirror, forces the Q1 emitter (na) and the top of R1 (nb) to the same voltage, so the PTAT current no longer depends on a mirror's output resistance. A 4-bit R2 trim string, read through a transmission-gate tree, sets VREF.
+Hearef is a trimmed 1.235 V bandgap reference for a battery and USB power-management chip on SKY130. It runs from 2.7 V to 5.5 V on g5v0d10v5 devices and feeds the chip's regulators and supply monitors. The core is the three-branch bandgap with a 1:8 pnp_05v5 pair and res_high_po R1 and R2, but a two-stage Miller error amplifier, rather than a bare current mirror, forces the Q1 emitter (na) and the top of R1 (nb) to the same voltage, so the PTAT current no longer depends on a mirror's output resistance. A 4-bit R2 trim string, read through a transmission-gate tree, sets VREF. The PNP array, the resistor array and the amplifier's input pair, sinks and mirror are drawn in Magic and simulated extracted.
 
 ```
  VDD ──┬──────────────┬──────────────┬─────────────────────── hearef_sources (pg, pcas)
@@ -9,70 +9,103 @@ Hearef is a trimmed 1.235 V bandgap reference for a battery and USB power-manage
        │              R1             R2 string, tap0..tap15 ──> hearef_trim ──> VREF
        Q1             Q2 x8          Q3                         (TRIM3..0)
  VSS ──┴──────────────┴──────────────┴───────────────────────
- hearef_amp:     na (-), nb (+) -> pg; its bias is copied from pg
- hearef_startup: pulls pg down and holds the second stage off (startb) until the core carries current
+ hearef_amp:     na (-), nb (+) -> pg; its own Vgs/R bias, and a replica clamp that keeps the second stage on
+ hearef_startup: holds pg at a preset current (startb low) until the core carries current and the amplifier's
+                 tail has headroom (ready), then lets go with hysteresis
 ```
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 2.7 V to 5.5 V |
 | VREF | output | 1.235 V after trim, no DC load, drives 1 pF plus two NMOS pair gates |
-| TRIM3..TRIM0 | input | two's complement trim code c (-8 to 7), CMOS levels, must be driven; 0000 is the untrimmed tap |
+| TRIM3..TRIM0 | input | two's complement trim code c (-8 to 7), CMOS levels; 0000 is the untrimmed tap, and an open pin is pulled to 0 by 0.1 uA to 0.25 uA |
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated junction and wire loads), since the core is not drawn yet. The rows are from `signoff run signoff/hearef.toml` of commit 9e4e34e on 2026-12-25, as run by .ci/run in a clean clone, and gave the same figures again at d298a67, ed68e02 and 62953fd, whose changes were to comments, to how the benches include the cells, to the Makefile shell and to docs (report in build/signoff/hearef/report.json), over the corners tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 125 C, low R and C), with each row's own supplies and temperatures.
+The rows below are from `signoff run signoff/hearef.toml` and `signoff run signoff/hearef_core.toml` on the tree of commit 79a1d86, over the corners tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 125 C, low R and C), with each row's own supplies and temperatures. The later commits change comments, documents, the CI script and the Makefile only. In every row of the whole reference the three drawn leaves are the extracted netlists (capacitance only) and the other leaves are schematics with estimated wire loads, so each figure comes from a mix of extracted core and schematic.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| VREF at code 0, typical | 1.2165 V to 1.2535 V | 1.2340 V | tt |
-| VREF at code 0, every corner, 2.7 V and 5.5 V | 1.198 V to 1.272 V | 1.2297 V | ss_cold, 5.5 V |
-| Line regulation, 2.7 V to 5.5 V | at most 5 mV | 0.30 mV | ss_cold, -40 C |
-| Temperature coefficient after trim | at most 70 ppm/C | 26.8 ppm/C | ff_hot, 3.3 V |
-| PSRR at 1 kHz | at least 50 dB | 64.8 dB | ss_cold, 5.5 V |
-| Loop phase margin, loaded | at least 50 deg | 74.5 deg | ff_hot, 2.7 V |
-| Settling to 1% from a 10 us ramp | at most 50 us | 17.2 us | ss_cold, 2.7 V |
+| VREF at code 0, typical | 1.2165 V to 1.2535 V | 1.2343 V | tt |
+| VREF at code 0, every corner, 2.7 V and 5.5 V | 1.198 V to 1.272 V | 1.2305 V | ss_cold, 2.7 V |
+| Line regulation, 2.7 V to 5.5 V | at most 5 mV | 0.072 mV | ss_cold, 125 C |
+| Temperature coefficient after trim | at most 70 ppm/C | 26.4 ppm/C | ff_hot, 3.3 V |
+| PSRR at 1 kHz | at least 50 dB | 72.8 dB | ff_hot, 2.7 V |
+| Loop phase margin, loaded | at least 50 deg | 70.8 deg | ff_hot, 3.3 V |
+| Settling to 1% from a 10 us ramp | at most 50 us | 16.3 us | tt, 2.7 V |
 | Trimmed VREF at 27 C, 30 mismatch samples | 1.22265 V to 1.24735 V | 1.2369 V (all within 1.2332 V to 1.2369 V) | tt, 3.3 V |
-| Supply current | at most 40 uA | 27.6 uA | tt |
+| Supply current | at most 40 uA | 32.4 uA | tt |
 | Model against transistors | at most 1 mV | not built | |
-| Untrimmed VREF sigma (reported) | none | 9.9 mV | tt, 30 samples |
+| Untrimmed VREF sigma (reported) | none | 5.6 mV | tt, 30 samples |
 | Trimmed temperature coefficient across mismatch (stretch, model) | at most 90 ppm/C | not built | |
-| PSRR at 100 kHz (stretch) | at least 30 dB | 34.6 dB | ss_cold, 2.7 V |
-| Code 0 within 2 mV of 1.235 V (project row) | 1.233 V to 1.237 V | 1.2340 V | tt |
-| Start-up pull-down gate after settling (project row) | at most 0.2 V | 0.028 V | ss_cold, 5.5 V |
-| DC loop gain, with its sign (project row) | at least 1000 | 18600 | ss_cold, 5.5 V |
+| PSRR at 100 kHz (stretch) | at least 30 dB | 33.8 dB | ff_hot, 2.7 V |
+| Code 0 within 2 mV of 1.235 V (project row) | 1.233 V to 1.237 V | 1.2343 V | tt |
+| Start-up pull-down gate after settling (project row) | at most 0.2 V | 0.040 V | ff_hot, 5.5 V |
+| DC loop gain, with its sign (project row) | at least 1000 | 22256 | ff_hot, 5.5 V |
+| Peak VREF at power-up, above settled (project row) | at most 5% | 1.7% | ff_hot, 5.5 V |
+| Peak VREF after a supply dip, above settled (project row) | at most 5% | 52.0%, not met | ss_cold, 3.3 V |
+| Smallest step between successive codes (project row) | at least 3.4 mV | 3.896 mV | ss_cold |
+| Largest step between successive codes (project row) | at most 4.4 mV | 3.897 mV | ff_hot |
+| Amplifier input error sigma (project row) | at most 0.5 mV | 0.363 mV | tt, 30 samples |
+| Trimmed TC of each of 30 samples (project row) | at most 70 ppm/C | 49.7 ppm/C | tt, 3.3 V |
 
-The recorded runs of `make records` on the same tree gave: V_EB of one PNP at 4 uA of 0.716 V (tt), 0.836 V (ss_cold) and 0.527 V (ff_hot); output noise at tap8 from 10 Hz to 100 kHz of 175 uV rms at tt (173 to 179 uV over the corners), equal at VREF; VREF excursions of 23 mV for a 0.5 V step in 0.5 us and 7.4 mV for 2.7 V to 5.5 V in 10 us at tt (up to 24.9 mV and 8.2 mV at ss_cold), with no shift after settling; and the trim tree alone selecting every tap within 2 uV.
+The drawn core (`signoff/hearef_core.toml`) ends in SIGNOFF PASS: Magic's and the kit's KLayout DRC find nothing, LVS matches for all three leaves, and each leaf holds a row on a figure that does not move with the corner.
+
+| Leaf | Row | Limit | Figure | Area |
+|---|---|---|---|---|
+| hearef_pnp | exp(dV_EB / phiT) of Q1 against the eight Q2 | 7.84 to 8.36 | 8.200 to 8.217 | 1403 um2 |
+| hearef_resistors | R2/R1 at tap8 | 9.45 to 9.55 | 9.500 | 3012 um2 |
+| hearef_amp_pair | input offset sigma, 30 samples | at most 0.5 mV | 0.448 mV | 21402 um2 |
+
+The kit's reverse Early voltage and beta put the PNP figure 2.5% above 8 at every corner, so its window runs from 2% below 8 to 2% above 8.2. A lost Q2 reads about 7.16. One R2 unit shorted reads 9.43.
+
+![The drawn core: PNP array, resistor array and amplifier pair](doc/core_layout.png)
+
+The picture is made by doc/render_core.py from the built layouts (`make core_png`).
+
+Every binding row keeps at least 30% of its limit as margin (6 dB for PSRR, 10 degrees for phase margin) except the supply current, at 32.4 uA against 40 uA (19%). The amplifier's own bias, its clamp reference and the ready replica, which bound the start-up, and the trim pins' bias draw about 5 uA more than the first build (27.6 uA), and halving the amplifier's bias currents brought back 21% of start-up overshoot at ss, -40 C.
+
+The crossings of process, supply, temperature and passives are in doc/crossings.md. Every block works at all five and holds every row but the dip.
+
+## Records
+
+The recorded runs outside CI, with `signoff sim` at tt, ss_cold and ff_hot on the tree of commit 79a1d86, gave: output noise at tap8 from 10 Hz to 100 kHz of 147 uV rms at tt (134 uV to 169 uV over the corners), with VREF within 0.1 uV of it; for the code step from 1000 to 0111 and back, a VREF glitch within 0.42 mV beyond the two settled values and tap kicks of 17 mV to 30 mV; a crossing current of a slowly ramped pin within 0.96 uA and 99 nA to 247 nA into a pin held high; the trim tree alone selecting every tap within 0.48 uV and settling within 4.7 us; V_EB of one PNP at 4 uA of 0.716 V (tt), 0.836 V (ss_cold) and 0.527 V (ff_hot); and, for the supply dips with 1 us edges, peaks of 54% to 91% on the return from 1.5 V and under 0.2% on the return from 0 V, with recovery to 1% within 8.0 us. The supply-step bench (`make supply_step`) was not rerun for this build, because signoff refuses a deck that never uses {vdd} and this deck sets its own supply levels.
 
 ## Use
 
 ```
 make          # power_on at the typical corner: VREF, supply current and settling time
-make test     # pytest, then signoff run on every configuration in signoff/
+make test     # pytest, the drawn layouts, then signoff run on every configuration in signoff/
+make layout   # build/layout/*.gds from the Magic scripts in layout/
+make crossings  # every block's shortest bench at the five crossings
 ```
 
-`make records` runs the benches that have no row (one PNP, noise, supply steps, the trim tree alone) at the three corners into build/records/.
+`make records` runs the benches that have no row (one PNP, noise, supply steps, the trim tree alone, the trim pins, the supply dips with 1 us edges) at the three corners into build/records/.
 
 ## Tools
 
-Hearef needs `signoff`, the project's sign-off command, which runs every bench at every corner and holds each figure to the specification. Only SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in signoff/pending, which CI prints. It also needs ngspice 45, the sky130A kit under PDK_ROOT, GNU make and Python 3.11 with NumPy and pytest. Magic and netgen will be needed once the core is drawn.
+Hearef needs `signoff`, the project's sign-off command, which runs every bench at every corner, checks the drawn layouts and holds each figure to the specification. Only SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in signoff/pending, which CI prints. It also needs ngspice 45, the sky130A kit under PDK_ROOT, Magic, netgen and KLayout, GNU make and Python 3.11 with NumPy and pytest. The picture of the layout uses KLayout's Python module.
 
 ## What is open
 
-signoff/pending lists everything that is not met or not built: the Python error model (model_agreement and the stretch row tc_trimmed_mismatch), the layouts of hearef_pnp, hearef_resistors and hearef_amp_pair with the analog configuration of the drawn core, and the four planted faults. Every transistor row is met on the schematic.
+signoff/pending lists everything that is not met or not built: the Python error model (model_agreement, the stretch row tc_trimmed_mismatch and the planted fault fault_model_circuit), and the project row dip_peak.
 
-The amplifier's offset sigma is 0.92 mV against a budget of 0.6 mV, so the untrimmed VREF spread is about 10 mV a sigma and some samples use the end codes of the trim range. The design notes in doc/notes/ describe this and the other failures met so far. The review of the plan and the tests that cover each finding are in doc/design_review.rst.
+The return from a supply dip to 1.5 V overshoots by 27% to 52% at every corner. At that supply the start-up lets go while the supply is still rising and the amplifier's tail has little headroom, and five attempts are recorded in the design note on the supply dip. The dip to 0 V recovers like a power-up.
+
+The design notes in doc/notes/ describe this and every other failure met so far. The review of the plan and of the first build, and the test or run that covers each finding, are in doc/design_review.rst.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file; hearef_resistors.spice is typed out by cells/make_resistors.py |
+| layout/ | one Magic script a drawn leaf |
 | benches/ | ngspice decks, and the next stage that loads VREF |
-| hearef/ | trim search, box temperature coefficient, the trim command bench, the netlist checks |
-| signoff/ | configuration, the copied limits, the open items |
-| tests/ | pytest; cases/ holds the project's own inputs |
-| doc/ | design review, design notes |
+| hearef/ | trim search, box temperature coefficient, code steps, the trim command bench, the netlist checks |
+| signoff/ | configurations, the copied limits, the open items |
+| crossings/ | the configuration of the crossings, run outside CI |
+| tests/ | pytest; cases/ holds the project's own inputs, faults/ among them |
+| doc/ | design review, crossings, design notes, the picture of the core and its script |
 
 ## References
 

@@ -10,14 +10,16 @@ At power-up the same sequence happens near 2.9 V, because the sink bias and the 
 
 ## Attempts
 
-Each was run with supply_dip at tt, ss_cold and ff_hot, 3.3 V.
+Each was run with supply_dip at tt, ss_cold and ff_hot, 3.3 V, on the schematic.
 
-| Change | Worst peak of the dip return | Power-up peak |
+| Change | Worst peak of the dip return | Worst power-up peak |
 |---|---|---|
-| The design as it stands (preset of W = 20 um, ready at half the replica current) | 42.6% | 0.9% |
-| Ready at 0.4 of the replica's 0.5 uA | 41.0% | 0.8% (kept) |
-| Clamp compares with 0.375 uA while starting, so the second stage carries 3/4 of the sink at the hand-over, preset 1/4 size | 49.9% | 0.04% |
+| Preset of W = 20 um, ready at half the replica's current | 42.6% | 0.9% |
+| Ready at 0.4 of the replica's 0.5 uA | 41.0% | 0.8% |
+| Clamp compares with 0.375 uA while starting, so the second stage carries 3/4 of the sink at the hand-over, preset at 1/4 size | 49.9% | 0.04% |
 | Clamp disabled while starting | 91.5% | 182% |
 | Clamp enabled only while ready | 64.9% | 0.8% |
+
+The design keeps the third attempt, with the clamp reference from its own diode and ready from a replica into a diode. In the run of `signoff run signoff/hearef.toml` at commit 79a1d86 the dip return peaks 27.0% to 52.0% above the settled VREF at tt, ss_cold and ff_hot, and the dip to 0 V recovers like a power-up.
 
 The common cause is that the release can come at a supply where the amplifier is biased but too slow, and no cell here knows the supply voltage. The next step is a release that waits for the second stage to carry its share of the sink current, so that the hand-over starts balanced.
