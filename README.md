@@ -22,7 +22,7 @@ Hearef is a trimmed 1.235 V bandgap reference for a battery and USB power-manage
 
 ## Results
 
-The rows below are from `signoff run signoff/hearef.toml` and `signoff run signoff/hearef_core.toml` on the tree of commit 79a1d86, over the corners tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 125 C, low R and C), with each row's own supplies and temperatures. The later commits change comments, documents, the CI script and the Makefile only, and .ci/run in a clean clone with an empty HOME at 036e318 gave the same figures (SIGNOFF OPEN for hearef with only the open items failing, SIGNOFF PASS for hearef_core, all four planted faults caught, about 12 minutes). In every row of the whole reference the three drawn leaves are the extracted netlists (capacitance only) and the other leaves are schematics with estimated wire loads, so each figure comes from a mix of extracted core and schematic.
+The rows below are from `signoff run signoff/hearef.toml` and `signoff run signoff/hearef_core.toml` on the tree of commit 79a1d86, over the corners tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 125 C, low R and C), with each row's own supplies and temperatures. The later commits change comments, documents, the CI script and the Makefile only, and .ci/run in a clean clone with an empty HOME at 036e318 gave the same figures (SIGNOFF OPEN for hearef with only the open items failing, SIGNOFF PASS for hearef_core, all three planted faults caught, about 12 minutes). In every row of the whole reference the three drawn leaves are the extracted netlists (capacitance only) and the other leaves are schematics with estimated wire loads, so each figure comes from a mix of extracted core and schematic.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
