@@ -48,7 +48,7 @@ signoff:
 	@for config in $(CONFIGS); do signoff run $$config; done
 
 # Recorded runs outside CI, one corner each unless named
-records: veb noise supply_step trim_tree trim_step supply_dip_fast
+records: veb noise trim_tree trim_step supply_dip_fast supply_step
 
 veb noise supply_step trim_tree trim_step:
 	@mkdir -p $(RECORDS)
