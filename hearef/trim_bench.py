@@ -115,9 +115,14 @@ def pin_wave(pin: int, schedule: list[Slot], vdd: float) -> str:
     return f"pwl({' '.join(points)})"
 
 
-def _includes(run: Settings) -> str:
-    paths = [run.header, run.netlist, *(run.root / name for name in PARENTS), run.root / NEXT_STAGE]
+def block_includes(run: Settings, *parents: str) -> str:
+    """Includes of a block deck: the corner, signoff's leaves, then the parents that a block needs."""
+    paths = [run.header, run.netlist, *(run.root / parent for parent in parents)]
     return "\n".join(f'.include "{path}"' for path in paths)
+
+
+def _includes(run: Settings) -> str:
+    return block_includes(run, *PARENTS, NEXT_STAGE)
 
 
 def _circuit(supply: str, pins: list[str]) -> str:
