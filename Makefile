@@ -10,7 +10,7 @@ RECORDS := build/records
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all test unit signoff layout core_png resistors netlist records veb noise supply_step trim_tree trim_step supply_dip_fast crossings clean
+.PHONY: all test unit signoff layout core_png datasheet resistors netlist records veb noise supply_step trim_tree trim_step supply_dip_fast crossings clean
 
 all: cells/hearef_resistors.spice
 	@mkdir -p build
@@ -31,6 +31,18 @@ unit:
 # Picture of the drawn core for the docs, from the built layout
 core_png: layout
 	$${PYTHON_EXE:-python3} doc/render_core.py
+
+# Plots for the datasheet from a whole run. signoff empties its run folder first,
+# so the commit is recorded beside it and moved in once the run is over.
+datasheet: layout
+	@mkdir -p build/signoff
+	@commit=$$(git rev-parse --short HEAD); \
+	test -z "$$(git status --porcelain)" || commit="$$commit plus uncommitted changes"; \
+	echo "$$commit" > build/signoff/hearef.commit
+	signoff run signoff/hearef.toml
+	mv build/signoff/hearef.commit build/signoff/hearef/commit.txt
+	$(MAKE) core_png
+	$(PYTHON) doc/plots.py
 
 # Drawn leaves, one Magic script each
 layout: $(LAYOUTS)

@@ -27,6 +27,9 @@ set settled = $&vref_settled
 * The reset is needed because a .dc run straight after the transient lands on a false solution in ngspice 45.
 reset
 dc vsupply 2.7 5.5 0.05
+set wr_singlescale
+set wr_vecnames
+wrdata line.txt v(vref)
 let current_ua = i(vmeter) * 1e6
 meas dc current_min min current_ua
 meas dc det_max max v(xdut.xstartup.det)

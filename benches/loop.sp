@@ -45,6 +45,9 @@ if (current_ua > 10) & (vref_op > 1.0) & (vref_op < 1.5) & (det_op < 0.5)
   let loop = -1 / (1 - 1 / (2 * (ac1.i1 * v2 - ac1.v1 * i2) + ac1.v1 + i2))
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop.txt loop_db loop_deg
   let loop_real = real(loop)
   meas ac crossover_hz when loop_db=0 fall=1
   meas ac phase_first find loop_deg when loop_db=0 fall=1

@@ -22,6 +22,9 @@ xload vref supply 0 hearef_next_stage
 .control
 save v(vref) i(vmeter) v(xdut.pg) v(xdut.xstartup.det) v(xdut.na) v(xdut.nb)
 tran 50n 150u
+set wr_singlescale
+set wr_vecnames
+wrdata power_on.txt v(vref) i(vmeter)
 meas tran vref_final avg v(vref) from=140u to=150u
 meas tran supply_current avg i(vmeter) from=140u to=150u
 meas tran det_final avg v(xdut.xstartup.det) from=140u to=150u

@@ -29,6 +29,9 @@ let det_op = v(xdut.xstartup.det)
 if (current_ua > 10) & (vref_op > 1.0) & (vref_op < 1.5) & (det_op < 0.5)
   ac dec 20 10 10meg
   let rejection_db = -db(v(vref))
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr.txt rejection_db
   meas ac psrr_1k_db find rejection_db at=1k
   meas ac psrr_100k_db find rejection_db at=100k
   meas ac psrr_worst_db min rejection_db from=10 to=1meg

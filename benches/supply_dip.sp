@@ -24,6 +24,9 @@ xload vref supply 0 hearef_next_stage
 .control
 save v(vref) v(supply) i(vmeter) v(xdut.xstartup.det)
 tran 50n 400u
+set wr_singlescale
+set wr_vecnames
+wrdata supply_dip.txt v(vref) v(supply)
 
 * Start of each return edge, read from the source itself
 meas tran rise1 when v(supply)=1.6 rise=2
