@@ -243,13 +243,10 @@ def read_samples(spec, values):
 
 
 def find_noise(spec: Path) -> Path:
-    usual = spec / "model" / "tt" / "noise_density.txt"
-    if usual.is_file():
-        return usual
-    found = sorted(spec.glob("model*/*/noise_density.txt"))
-    if not found:
-        raise PlotError(f"no noise_density.txt in {spec}/model*/: the model bench writes it, so this run holds no model bench")
-    return found[0]
+    path = spec / "model" / "tt" / "noise_density.txt"
+    if not path.is_file():
+        raise PlotError(f"{path} is missing: the model bench writes it at its nominal point")
+    return path
 
 
 def read_noise_density(path: Path) -> dict[str, np.ndarray]:
@@ -268,6 +265,13 @@ def read_noise_density(path: Path) -> dict[str, np.ndarray]:
 def read_noise(spec, values):
     path = find_noise(spec)
     return Plot("noise", draw_noise, {"columns": read_noise_density(path), "folder": path.parent.name}, [path])
+
+
+def read_model(spec, values):
+    path = spec / "model" / "tt" / "model_sweep.txt"
+    columns = table(path, ["temp_c", "model_code0_v", "transistor_code0_v"])
+    agreement = points(values, "model_agreement")[0]
+    return Plot("model", draw_model, {"columns": columns, "agreement": agreement}, [path])
 
 
 # Drawing
@@ -402,6 +406,21 @@ def draw_noise(data, path):
     finish(fig, [axis], path)
 
 
+def draw_model(data, path):
+    fig, (vref, difference) = figure(TALL_IN, rows=2)
+    columns = data["columns"]
+    temp = columns["temp_c"]
+    vref.plot(temp, columns["transistor_code0_v"], label="transistors")
+    vref.plot(temp, columns["model_code0_v"], "--", label="model")
+    difference.plot(temp, (columns["model_code0_v"] - columns["transistor_code0_v"]) * 1e3)
+    vref.set_ylabel("VREF at code 0 (V)")
+    difference.set_ylabel("Model - transistors (mV)")
+    difference.set_xlabel("Temperature (°C)")
+    agreement = data["agreement"]
+    vref.set_title(f"Model against transistors, {label(agreement.where)}: {agreement.value:.3f} {agreement.unit} at most")
+    finish(fig, [vref, difference], path)
+
+
 READERS = {
     "tc": read_tc,
     "line": read_line,
@@ -411,10 +430,10 @@ READERS = {
     "supply_dip": read_supply_dip,
     "samples": read_samples,
     "noise": read_noise,
+    "model": read_model,
 }
 
-# The model bench is not in signoff/hearef.toml yet, so its plot is drawn only when asked for.
-DEFAULT_PLOTS = [name for name in READERS if name != "noise"]
+DEFAULT_PLOTS = list(READERS)
 
 
 def chosen_plots(text: str) -> list[str]:
@@ -463,8 +482,6 @@ def main(argv=None) -> int:
         sources = ", ".join(str(source.relative_to(run)) for source in plot.sources)
         lines.append(f"{png.name}: {sources}")
         print(f"{png}: {plot.note or sources}")
-    if "noise" not in names:
-        print("noise.png not drawn: give --plots noise or all once the run holds the model bench")
     (out / "run.txt").write_text("\n".join(lines) + "\n")
     return 0
 

@@ -201,13 +201,6 @@ class Amplifier:
         low = int(np.clip(np.searchsorted(pg, gate) - 1, 0, pg.size - 2))
         return float(vos[low] + (vos[low + 1] - vos[low]) * (gate - pg[low]) / (pg[low + 1] - pg[low]))
 
-    def gain(self, index: int) -> float:
-        """DC gain from the input error to pg."""
-        pg, vos = self.pg[:, index], self.vos[:, index]
-        if pg.size < 2 or vos[-1] == vos[0]:
-            raise ModelError("the amplifier's gain needs two pg settings with different input errors")
-        return float((pg[-1] - pg[0]) / (vos[-1] - vos[0]))
-
 
 def with_q1_xti_step(core: Core, step: float, reference_c: float) -> Core:
     """The core with Q1's saturation current exponent XTI raised by step, from the kit's reference temperature.

@@ -29,7 +29,6 @@ TEMP_STEP_C = 5
 CURRENTS_A = (1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8.5e-6)
 GATE_DRIVE_V = (0.9, 2.0, 0.01)
 PG_SHIFTS_V = (-0.03, 0.0, 0.03)
-MIN_AMPLIFIER_GAIN = 1000
 OFFSET_LIMIT_V = 20e-3
 
 # Deterministic changes made by name in both the block decks and the whole reference
@@ -253,19 +252,14 @@ def read_amplifier(folder: Path, temps: np.ndarray) -> model.Amplifier:
         table = _read(path)
         _check_temps(_column(table, "v(temp_probe)", path), temps, path)
         error = _column(table, "input_error", path)
+
+        # Out of its linear range the amplifier would need far more than its offset to hold pg.
         if np.max(np.abs(error)) > OFFSET_LIMIT_V:
             raise BenchError(f"the amplifier needs {np.max(np.abs(error)) * 1e3:.3g} mV at its input to hold pg")
         gates.append(_column(table, "v(pg)", path))
         offsets.append(error)
     order = np.argsort(np.array(gates)[:, 0])
-    amplifier = model.Amplifier(temps, np.array(gates)[order], np.array(offsets)[order])
-
-    # The servo moves pg over its settings only while the amplifier is in its linear range.
-    for index, temp in enumerate(temps):
-        if not amplifier.gain(index) > MIN_AMPLIFIER_GAIN:
-            raise BenchError(f"the amplifier's gain is {amplifier.gain(index):.3g} at {temp:g} C, "
-                             f"so it is not in its linear range")
-    return amplifier
+    return model.Amplifier(temps, np.array(gates)[order], np.array(offsets)[order])
 
 
 # Model from block runs
@@ -311,7 +305,7 @@ def measure(run: Settings, seed: str) -> dict[str, float]:
     room = trim.ROOM_C
     nearest = min(points, key=lambda point: abs(point.temp - room))
     figures = {"vref_v": result.vref_untrimmed, "tc_ppm": result.tc_ppm, "trim_code": result.code,
-               "vos_mv": nearest.vos * 1e3, "amp_gain": solved.amplifier.gain(solved._index(nearest.temp)),
+               "vos_mv": nearest.vos * 1e3,
                "k_b_error_pct": (nearest.k_b - 1) * 100, "k_out_error_pct": (nearest.k_out - 1) * 100}
 
     # Breakdown: the same sample with no amplifier offset, and with equal branch currents

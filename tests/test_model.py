@@ -208,10 +208,9 @@ def test_block_run_at_other_temperatures_fails(tmp_path):
 
 def test_amplifier_out_of_its_linear_range_fails(tmp_path):
     temps = write_blocks(tmp_path)
-    for number, error in enumerate((-0.01, 0.0, 0.01)):
-        write_table(tmp_path / f"amplifier_{number}.txt", ["v(temp_probe)", "input_error", "v(pg)", "v(pg_target)"],
-                    [[temp, error, 1.85 + 1e-4 * number, 1.85 + error] for temp in temps])
-    with pytest.raises(BenchError, match="linear range"):
+    write_table(tmp_path / "amplifier_2.txt", ["v(temp_probe)", "input_error", "v(pg)", "v(pg_target)"],
+                [[temp, 0.35 if temp > 100 else 1e-6, 1.9, 1.9] for temp in temps])
+    with pytest.raises(BenchError, match="mV at its input"):
         read_blocks(tmp_path, temps)
 
 

@@ -32,7 +32,7 @@ def folder(spec, bench, where):
     return spec / bench / where.replace("=", "_").replace(" ", "_")
 
 
-def make_run(root, model=False, noise=False):
+def make_run(root, model=True, noise=True):
     """A run folder with one or three points a bench, curves of the right shape and values.csv."""
     run = root / "run"
     spec = run / "spec"
@@ -91,6 +91,9 @@ def make_run(root, model=False, noise=False):
     if model:
         rows += [["tc_trimmed_mismatch", f"tt vdd=3.3 sample {number}", value, "ppm/C"]
                  for number, value in enumerate(MODEL_TC_SAMPLES, 1)]
+        rows.append(["model_agreement", "tt", 0.14, "mV"])
+        write_table(spec / "model" / "tt" / "model_sweep.txt", ["temp_c", "model_code0_v", "transistor_code0_v"],
+                    [temp, 1.234 - 2e-7 * (temp - 45) ** 2, 1.234 - 2e-7 * (temp - 45) ** 2 + 1e-4])
 
     if noise:
         frequency = np.logspace(1, 5, 41)
@@ -111,9 +114,9 @@ def draw(run, out, *extra):
 # Whole runs
 
 def test_every_plot_is_drawn(tmp_path, capsys):
-    run = make_run(tmp_path, model=True, noise=True)
+    run = make_run(tmp_path)
     out = tmp_path / "plots"
-    assert draw(run, out, "--plots", "all") == 0
+    assert draw(run, out) == 0
     for name in plots.READERS:
         png = out / f"{name}.png"
         assert png.read_bytes().startswith(PNG_MAGIC)
@@ -124,17 +127,20 @@ def test_every_plot_is_drawn(tmp_path, capsys):
     assert "verdict OPEN" in record
     assert "trim/ss_cold_vdd_3.3/tc.txt" in record
     assert "model/tt/noise_density.txt" in record
+    assert "model/tt/model_sweep.txt" in record
     assert "5 of tc_trimmed_mismatch" in capsys.readouterr().out
 
 
-def test_default_leaves_out_noise(tmp_path, capsys):
-    run = make_run(tmp_path)
+def test_samples_drawn_without_the_model(tmp_path, capsys):
+    run = make_run(tmp_path, model=False)
     out = tmp_path / "plots"
-    assert draw(run, out) == 0
-    assert not (out / "noise.png").exists()
-    said = capsys.readouterr().out
-    assert "noise.png not drawn" in said
-    assert "no tc_trimmed_mismatch" in said
+    assert draw(run, out, "--plots", "samples") == 0
+    assert "no tc_trimmed_mismatch" in capsys.readouterr().out
+
+
+def test_missing_model_sweep_fails(tmp_path, capsys):
+    run = make_run(tmp_path, model=False)
+    assert "model/tt/model_sweep.txt is missing" in fails(run, tmp_path, capsys, "--plots", "model")
 
 
 def test_script_runs_from_any_folder(tmp_path):
@@ -270,13 +276,7 @@ def test_noise_density_reader_rejects(tmp_path, text, message):
         plots.read_noise_density(path)
 
 
-def test_noise_found_under_another_model_bench(tmp_path):
-    run = make_run(tmp_path, noise=True)
-    (run / "spec" / "model").rename(run / "spec" / "model_noise")
-    assert plots.find_noise(run / "spec") == run / "spec" / "model_noise" / "tt" / "noise_density.txt"
-
-
 def test_missing_noise_fails_when_asked(tmp_path, capsys):
-    run = make_run(tmp_path)
+    run = make_run(tmp_path, noise=False)
     error = fails(run, tmp_path, capsys, "--plots", "tc,noise")
-    assert "noise: no noise_density.txt" in error
+    assert "noise: " in error and "noise_density.txt is missing" in error
