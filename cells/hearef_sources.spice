@@ -2,7 +2,7 @@
 
 .subckt hearef_sources VDD VSS pg pcas na nb ntop
 
-* Main sources at Vov 0.4 V and 280 um2, for 0.36% ratio sigma
+* Main sources at Vov 0.4 V and 280 um2; the model bench reads a ratio sigma of 0.65% over 30 samples
 xmpa sa pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=14 ad=10 as=10 pd=41 ps=41
 xmpb sb pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=14 ad=10 as=10 pd=41 ps=41
 xmpo so pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=14 ad=10 as=10 pd=41 ps=41

@@ -31,12 +31,12 @@ The plan of Hearef was reviewed before design work by reviewers who had no part 
      - The model gave R1 the current of the Q1 branch, though R1 carries the R1-branch current k_B I.
      - wrong model figures
      - The model solves k_B I R1(T) = V_EB1(I, T) - V_EB2(k_B I / 8, T) + Vos(T).
-     - pending with the model: model against transistors with the R1-branch PMOS 2% wider, the output PMOS 2% wider and a few mismatch seeds
+     - model: the model and the whole reference swept from -40 C to 125 C at typical with the R1-branch PMOS 2% wider, the output PMOS 2% wider and +3 mV on the output PMOS, in both; project rows model_named_r1_branch, model_named_output_wide and model_named_output_vth hold each within 1 mV. Mismatch seeds are compared by statistics (finding 14).
    * - 5
      - The mismatch budget counted branch-ratio errors as PTAT and left out the resistor heads and the PNP's XTI, so trim leaves more than planned.
      - eats the stretch margin
      - Budget rewritten, sources at Vov 0.4 V and 280 um2, and the model carries k_out(T), k_B(T) and V_EB(I, T) of each device.
-     - trim, 30 samples at typical (untrimmed sigma and trimmed accuracy); pending with the model: +3 mV on the output PMOS, +0.0115 on Q1's XTI and the per-sample breakdown
+     - trim, 30 samples at typical (untrimmed sigma and trimmed accuracy); model: the trimmed TC with +3 mV on the output PMOS (also checked against the transistors) and with +0.0115 on Q1's XTI (model alone), and for each of 30 samples the trimmed TC with the amplifier's offset removed and with the branch ratios made equal (Error model, section Across mismatch)
    * - 6
      - A start-up sink biased from VDD grows five times from 2.7 V to 5.5 V in the cold, never releases and leaves VREF near 1.45 V. No row powered up at 5.5 V in the cold.
      - breaks line_regulation at -40 C
@@ -51,7 +51,7 @@ The plan of Hearef was reviewed before design work by reviewers who had no part 
      - .noise read at VREF passes through the tree's fully-on NMOS switches, which the kit gives negative thermal noise, so the figure reads low or nan.
      - wrong reported figure
      - Output noise is taken at the selected tap.
-     - ``make noise``: .noise at tap8 and at VREF (both read the same rms from 10 Hz to 100 kHz in the recorded run); the listing of each device's share is pending with the model
+     - ``make noise``: .noise at tap8 and at VREF (both read the same rms from 10 Hz to 100 kHz in the recorded run); model: each block's .noise, its share of the noise at tap8, and the whole reference's .noise at tap8 beside it
 
 A second review of the plan found one more case.
 
@@ -121,12 +121,12 @@ Review of the plan for the corners, the drawn core and the model
      - A circuit fault that the model reads from its own block runs moves the model by the same amount, and a slip in a drawn leaf's schematic is no longer simulated once the layout is keyed.
      - the model's planted fault can't be caught
      - Circuit faults go into undrawn leaves and slips in drawn leaves are layout faults. The model's own VREF row comes with the model.
-     - fault_core_circuit (Miller capacitor a quarter of its size in hearef_amp_stage) against phase_margin; fault_layout against r2_r1_ratio; fault_model_circuit is listed in ``signoff/pending``
+     - fault_core_circuit (Miller capacitor a quarter of its size in hearef_amp_stage) against phase_margin; fault_layout against r2_r1_ratio; fault_model_circuit (the output source of hearef_sources typed 22 um wide) against the project row model_vref, which holds the model's own VREF at code 0 and 27 C to the vref_typical window
    * - 14
      - The same seed gives a block deck and the whole reference different mismatch draws.
      - false disagreement in the model's report
      - Compare case by case only under named changes, and across mismatch by statistics.
-     - pending with the model
+     - model: the three named changes (finding 4); the sigma and worst of the model's trimmed TC over 30 samples against the trim bench's (Error model, section Across mismatch)
    * - 15
      - TRIM0 and TRIM1 swapped at the tree leave code 0 on tap8 and let the search find the same tap by another code, so no row changed.
      - the trim-decode fault can't be caught

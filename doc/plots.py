@@ -417,7 +417,8 @@ def draw_model(data, path):
     difference.set_ylabel("Model - transistors (mV)")
     difference.set_xlabel("Temperature (°C)")
     agreement = data["agreement"]
-    vref.set_title(f"Model against transistors, {label(agreement.where)}: {agreement.value:.3f} {agreement.unit} at most")
+    vref.set_title(f"Model against transistors, {label(agreement.where)}: at most {agreement.value:.3f} {agreement.unit} apart",
+                   fontsize=10)
     finish(fig, [vref, difference], path)
 
 
