@@ -25,21 +25,9 @@ xmhy rk4 det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 * ready comes from a replica of the amplifier's tail and input device, which at ss, -40 C carries current
 * only above about 2.3 V, while the core can run from about 1.8 V.
 xmdet det sense armed VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
-xmready armed ready calm VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
-xmcalm calm steady VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
-xmkeep calm startb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 $ once released, supply steps can't bring the start-up back
+xmready armed ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 xmup1 det VSS upm VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ always on, so det is high with no core current
 xmup2 upm VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-
-* Supply slew
-* While VDD rises faster than about 0.06 V/us, the 2 pF MIM feeds more than 0.125 uA into the diode, the
-* double-size copy outpulls the 0.25 uA pg copy and steady falls, so the release waits for the end of the ramp.
-* At 1.9 V on the way back from a dip the amplifier has the bias but not the headroom to take pg over.
-xcslew VDD slew sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
-xmsd slew slew VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-xmsm steady slew VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-xmsk slew ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ 0.04 uA, and on a falling supply it holds slew near VSS
-xmsp steady pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=14 ad=0.5 as=0.5 pd=3 ps=3 $ 1/20 of a core branch
 
 * startb, low while starting
 xmip startb det VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
