@@ -24,7 +24,7 @@ The [datasheet](doc/datasheet.md) is written for integrators, and the [error mod
 
 ## Results
 
-The rows below are from `make datasheet` on commit 12fb72c, which runs `signoff run signoff/hearef.toml` (SIGNOFF OPEN, only dip_peak failing, all three planted faults caught), and from `signoff run signoff/hearef_core.toml` on the same tree (SIGNOFF PASS). The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 125 C, low R and C), with each row's own supplies and temperatures. In every row of the whole reference the three drawn leaves are the extracted netlists (capacitance only) and the other leaves are schematics with estimated wire loads, so each figure comes from a mix of extracted core and schematic. The model's rows come from the error model.
+The rows below are from `make datasheet` on commit 12fb72c, which runs `signoff run signoff/hearef.toml` (SIGNOFF OPEN, only dip_peak failing, all three planted faults caught), and from `signoff run signoff/hearef_core.toml` on the same tree (SIGNOFF PASS). The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 125 C, low R and C), with each row's own supplies and temperatures. In every row of the whole reference the three drawn leaves are the extracted netlists (capacitance only) and the other leaves are schematics with estimated wire loads, so each figure comes from a mix of extracted core and schematic. The model's rows come from the error model. .ci/run in a clean clone with an empty HOME at commit 2ada500, which adds documents and plots only, gave the same figures (pytest 184 passed, the same two verdicts, about 21 minutes).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -97,7 +97,7 @@ Hearef needs `signoff`, the project's sign-off command, which runs every bench a
 
 signoff/pending lists everything that is not met: the project row dip_peak alone. Every row of the specification is now built.
 
-The return from a supply dip to 1.5 V overshoots by 27% to 52% at every corner. At that supply the start-up lets go while the supply is still rising and the amplifier's tail has little headroom, and five attempts are recorded in the design note on the supply dip. The dip to 0 V recovers like a power-up.
+The return from a supply dip to 1.5 V overshoots by 27% to 52% at every corner. At that supply the start-up lets go while the supply is still rising and the amplifier's tail has little headroom, and the starting state itself lets pg fall behind the rising supply. Seven attempts are recorded in the design note on the supply dip. With every row of the specification now built, the row was analysed for out_of_reach and is not: a starting state that regulates on a rising supply has not been tried, so the row stays open with its figure. The dip to 0 V recovers like a power-up.
 
 The design notes in doc/notes/ describe this and every other failure met so far. The review of the plan and of the first build, and the test or run that covers each finding, are in doc/design_review.rst.
 

@@ -141,7 +141,7 @@ The three drawn leaves take 1403 um2 (PNP array), 3012 um2 (resistor array) and 
 
 ## Known limitations
 
-- The return from a supply dip to 1.5 V overshoots by 27% (ff_hot) to 52% (ss_cold) above the settled VREF, against the project's bound of 5%. At that supply the start-up lets go while the supply is still rising and the amplifier's tail has little headroom. Five attempts are recorded in the design note on the supply dip, and the row stays open in signoff/pending.
+- The return from a supply dip to 1.5 V overshoots by 27% (ff_hot) to 52% (ss_cold) above the settled VREF, against the project's bound of 5%. At that supply the start-up lets go while the supply is still rising and the amplifier's tail has little headroom, and the starting state lets pg fall behind the rising supply. Seven attempts are recorded in the design note on the supply dip, and the row stays open in signoff/pending.
 - The supply-step bench (3.3 V to 3.8 V in 0.5 us, and 2.7 V to 5.5 V in 10 us) was not rerun for this build, because signoff refuses a deck that never uses its vdd parameter.
 - Only the core is drawn. The sources, amplifier second stage, start-up and trim tree are schematics with estimated wire loads.
 - The kit's res_high_po has no 1/f noise, so the low-frequency noise is understated.

@@ -49,6 +49,8 @@ The starting state does not hold the core while the supply rises. At 1.5 V out1 
 
 ## What the design keeps
 
-The design keeps the third attempt, with the clamp reference from its own diode and ready from a replica into a diode. The slew hold was taken out again (6328967), because it left the return from 1.5 V unchanged and spoilt the return from 0 V. In the run of `signoff run signoff/hearef.toml` at commit 79a1d86 the dip return peaks 27.0% to 52.0% above the settled VREF at tt, ss_cold and ff_hot, and the dip to 0 V recovers like a power-up.
+The design keeps the third attempt, with the clamp reference from its own diode and ready from a replica into a diode. The slew hold was taken out again (6328967), because it left the return from 1.5 V unchanged and spoilt the return from 0 V. In the run of `signoff run signoff/hearef.toml` at commit 79a1d86, and again in the `make datasheet` run of commit 12fb72c, the dip return peaks 27.0% to 52.0% above the settled VREF at tt, ss_cold and ff_hot, and the dip to 0 V recovers like a power-up.
 
 The attempts show that the hand-over is not the only weak point. Neither state can keep the core current while the supply climbs from 1.5 V at 0.18 V/us, because in both the second stage is starved and the sink on pg wins. An early release is bad because the first stage has no headroom, and a late release is worse because the starting state lets pg lag. The next step is a starting state that regulates, for example a preset whose current is set against the second stage's sink rather than by what the clamp leaves over, so that pg follows VDD while the start-up holds. Only then is a release gated by the supply slew worth trying again.
+
+With every row of the specification built, the row was analysed for out_of_reach. It is not out of reach: the probes above point at a starting state that regulates on a rising supply, which has not been tried. The row stays in signoff/pending with its figure, 52.0% at ss_cold in the design as kept (41.0% in the best attempt).
