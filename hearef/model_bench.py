@@ -65,7 +65,7 @@ def _subcircuit_span(text: str, name: str) -> tuple[int, int]:
     start = re.search(rf"(?im)^\.subckt\s+{name}\b", text)
     if not start:
         raise BenchError(f"the netlist has no subcircuit {name}")
-    end = re.compile(rf"(?im)^\.ends\b").search(text, start.end())
+    end = re.compile(r"(?im)^\.ends\b").search(text, start.end())
     if not end:
         raise BenchError(f"the subcircuit {name} has no .ends")
     return start.end(), end.start()

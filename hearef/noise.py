@@ -16,7 +16,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from hearef import model, trim
-from hearef.trim_bench import BenchError, Settings, _circuit, _includes, block_includes, run_deck
+from hearef.trim_bench import BenchError, Settings, block_includes, reference_circuit, reference_includes, run_deck
 
 CORE_PARENT = "cells/hearef_core.spice"
 AMP_PARENT = "cells/hearef_amp.spice"
@@ -213,9 +213,9 @@ op
 def whole_deck(run: Settings) -> str:
     levels = [f"{trim.pin_level(READ_TAP - 8, pin) * run.vdd:g}" for pin in range(4)]
     return f"""* Hearef output noise at tap{READ_TAP}, whole reference, corner {run.corner}
-{_includes(run)}
+{reference_includes(run)}
 
-{_circuit(f"{run.vdd:g} ac 1", levels)}
+{reference_circuit(f"{run.vdd:g} ac 1", levels)}
 
 .control
 set wr_singlescale

@@ -121,11 +121,11 @@ def block_includes(run: Settings, *parents: str) -> str:
     return "\n".join(f'.include "{path}"' for path in paths)
 
 
-def _includes(run: Settings) -> str:
+def reference_includes(run: Settings) -> str:
     return block_includes(run, *PARENTS, NEXT_STAGE)
 
 
-def _circuit(supply: str, pins: list[str]) -> str:
+def reference_circuit(supply: str, pins: list[str]) -> str:
     lines = [f"vsupply supply 0 {supply}", "rsupply supply vdd_sense 1", "vmeter vdd_sense vdd 0"]
     for pin, source in enumerate(pins):
         lines += [f"vtrim{pin} trim{pin}_drive 0 {source}", f"rtrim{pin} trim{pin}_drive trim{pin} 1k"]
@@ -136,12 +136,12 @@ def _circuit(supply: str, pins: list[str]) -> str:
 def search_deck(run: Settings, schedule: list[Slot]) -> str:
     stop = schedule[-1].read + READ_MARGIN_S
     return f"""* Hearef trim search at {SEARCH_TEMP_C:g} C, corner {run.corner}
-{_includes(run)}
+{reference_includes(run)}
 
 * The header holds the corner's temperature, and the search is always at 27 C.
 .temp {SEARCH_TEMP_C:g}
 
-{_circuit(f"pwl(0 0 {_us(RAMP_S)} {run.vdd:g})", [pin_wave(pin, schedule, run.vdd) for pin in range(4)])}
+{reference_circuit(f"pwl(0 0 {_us(RAMP_S)} {run.vdd:g})", [pin_wave(pin, schedule, run.vdd) for pin in range(4)])}
 
 .control
 set wr_singlescale
@@ -158,10 +158,10 @@ def tc_deck(run: Settings, code: int) -> str:
     levels = [f"{trim.pin_level(code, pin) * run.vdd:g}" for pin in range(4)]
     low, high = trim.TEMP_RANGE_C
     return f"""* Hearef VREF over temperature at code {code} ({trim.code_to_bits(code)}), corner {run.corner}
-{_includes(run)}
+{reference_includes(run)}
 .temp {SEARCH_TEMP_C:g}
 
-{_circuit(f"{run.vdd:g}", levels)}
+{reference_circuit(f"{run.vdd:g}", levels)}
 
 .control
 set wr_singlescale

@@ -144,7 +144,7 @@ def test_missing_model_sweep_fails(tmp_path, capsys):
 
 
 def test_script_runs_from_any_folder(tmp_path):
-    run = make_run(tmp_path)
+    make_run(tmp_path)
     done = subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), "--run", "run", "--out", "plots"],
                           cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
