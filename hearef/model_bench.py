@@ -19,11 +19,8 @@ from pathlib import Path
 import numpy as np
 
 from hearef import model, noise, trim
-from hearef.trim_bench import BenchError, Settings, block_includes, run_deck, settings, tc_deck, tc_sweep
-
-CORE_PARENT = "cells/hearef_core.spice"
-AMP_PARENT = "cells/hearef_amp.spice"
-TAP_NAMES = " ".join(f"tap{tap}" for tap in range(model.TAPS))
+from hearef.trim_bench import (AMP_PARENT, CORE_PARENT, TAP_NODES, BenchError, Settings, block_includes, column,
+                               control_block, read_bench_table, run_command_bench, run_deck, tc_deck, tc_sweep)
 
 TEMP_STEP_C = 5
 CURRENTS_A = (1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8.5e-6)
@@ -53,10 +50,6 @@ def temperatures() -> np.ndarray:
 def _temp_sweep() -> str:
     low, high = trim.TEMP_RANGE_C
     return f"dc temp {low:g} {high:g} {TEMP_STEP_C:g}"
-
-
-def _table_commands() -> str:
-    return "set wr_singlescale\nset wr_vecnames"
 
 
 # Netlist changes
@@ -121,14 +114,9 @@ ia 0 na dc 1u
 ib 0 nb dc 1u
 iout 0 ntop dc 1u
 btemp temp_probe 0 v = temper
-xcore na nb ntop {TAP_NAMES} 0 hearef_core
+xcore na nb ntop {TAP_NODES} 0 hearef_core
 
-.control
-{_table_commands()}
-{chr(10).join(runs)}
-.endc
-.end
-"""
+{control_block(*runs)}"""
 
 
 def sources_deck(run: Settings) -> str:
@@ -144,15 +132,10 @@ vmeter_b nb_drive nb 0
 vmeter_out ntop_drive ntop 0
 btemp temp_probe 0 v = temper
 xsources vdd 0 pg pcas na_drive nb_drive ntop_drive hearef_sources
-xcore na nb ntop {TAP_NAMES} 0 hearef_core
+xcore na nb ntop {TAP_NODES} 0 hearef_core
 
-.control
-{_table_commands()}
-dc vgate {low:g} {high:g} {step:g} temp {low_t:g} {high_t:g} {TEMP_STEP_C:g}
-wrdata sources.txt v(temp_probe) v(pg) i(vmeter_a) i(vmeter_b) i(vmeter_out)
-.endc
-.end
-"""
+{control_block(f"dc vgate {low:g} {high:g} {step:g} temp {low_t:g} {high_t:g} {TEMP_STEP_C:g}",
+               "wrdata sources.txt v(temp_probe) v(pg) i(vmeter_a) i(vmeter_b) i(vmeter_out)")}"""
 
 
 def _pwl_of_temperature(temps: np.ndarray, values: list[float]) -> str:
@@ -180,30 +163,12 @@ binp inp inn v = v(pg_target) - v(pg)
 
 xamp vdd 0 inn inp pg startb ready hearef_amp
 xsources vdd 0 pg pcas na nb ntop hearef_sources
-xcore na nb ntop {TAP_NAMES} 0 hearef_core
+xcore na nb ntop {TAP_NODES} 0 hearef_core
 
-.control
-{_table_commands()}
-{chr(10).join(runs)}
-.endc
-.end
-"""
+{control_block(*runs)}"""
 
 
 # Reading the tables
-
-def _read(path: Path) -> dict[str, np.ndarray]:
-    try:
-        return trim.read_table(path)
-    except trim.TrimError as error:
-        raise BenchError(str(error)) from None
-
-
-def _column(table: dict[str, np.ndarray], name: str, path: Path) -> np.ndarray:
-    if name not in table:
-        raise BenchError(f"{path.name} has no column {name}")
-    return table[name]
-
 
 def _check_temps(found: np.ndarray, temps: np.ndarray, path: Path) -> None:
     if found.shape != temps.shape or np.max(np.abs(found - temps)) > 1e-6:
@@ -214,25 +179,25 @@ def read_core(folder: Path, temps: np.ndarray) -> model.Core:
     veb1, veb2, veb3, r1, taps = [], [], [], [], []
     for number, current in enumerate(CURRENTS_A):
         path = folder / f"core_{number}.txt"
-        table = _read(path)
-        _check_temps(_column(table, "v(temp_probe)", path), temps, path)
-        na, nb = _column(table, "v(na)", path), _column(table, "v(nb)", path)
-        nq2, nq3 = _column(table, "v(xcore.nq2)", path), _column(table, "v(xcore.nq3)", path)
+        table = read_bench_table(path)
+        _check_temps(column(table, "v(temp_probe)", path.name), temps, path)
+        na, nb = column(table, "v(na)", path.name), column(table, "v(nb)", path.name)
+        nq2, nq3 = column(table, "v(xcore.nq2)", path.name), column(table, "v(xcore.nq3)", path.name)
         veb1.append(na)
         veb2.append(nq2)
         veb3.append(nq3)
         r1.append((nb - nq2) / current)
-        taps.append([(_column(table, f"v(tap{tap})", path) - nq3) / current for tap in range(model.TAPS)])
+        taps.append([(column(table, f"v(tap{tap})", path.name) - nq3) / current for tap in range(model.TAPS)])
     return model.Core(temps, np.array(CURRENTS_A), np.array(veb1), np.array(veb2), np.array(veb3), np.array(r1),
                       np.transpose(np.array(taps), (1, 0, 2)))
 
 
 def read_sources(folder: Path, temps: np.ndarray) -> model.Sources:
     path = folder / "sources.txt"
-    table = _read(path)
+    table = read_bench_table(path)
     low, high, step = GATE_DRIVE_V
     points = int(round((high - low) / step)) + 1
-    columns = {name: _column(table, name, path) for name in
+    columns = {name: column(table, name, path.name) for name in
                ("v(temp_probe)", "v(pg)", "i(vmeter_a)", "i(vmeter_b)", "i(vmeter_out)")}
     if columns["v(pg)"].size != points * temps.size:
         raise BenchError(f"{path.name} holds {columns['v(pg)'].size} rows, not {points} gate points at "
@@ -249,14 +214,14 @@ def read_amplifier(folder: Path, temps: np.ndarray) -> model.Amplifier:
     gates, offsets = [], []
     for number, _ in enumerate(PG_SHIFTS_V):
         path = folder / f"amplifier_{number}.txt"
-        table = _read(path)
-        _check_temps(_column(table, "v(temp_probe)", path), temps, path)
-        error = _column(table, "input_error", path)
+        table = read_bench_table(path)
+        _check_temps(column(table, "v(temp_probe)", path.name), temps, path)
+        error = column(table, "input_error", path.name)
 
         # Out of its linear range the amplifier would need far more than its offset to hold pg.
         if np.max(np.abs(error)) > OFFSET_LIMIT_V:
             raise BenchError(f"the amplifier needs {np.max(np.abs(error)) * 1e3:.3g} mV at its input to hold pg")
-        gates.append(_column(table, "v(pg)", path))
+        gates.append(column(table, "v(pg)", path.name))
         offsets.append(error)
     order = np.argsort(np.array(gates)[:, 0])
     return model.Amplifier(temps, np.array(gates)[order], np.array(offsets)[order])
@@ -342,18 +307,8 @@ def measure(run: Settings, seed: str) -> dict[str, float]:
 
 
 def main() -> int:
-    try:
-        run = settings(dict(os.environ), Path.cwd())
-        for parent in (CORE_PARENT, AMP_PARENT):
-            if not (run.root / parent).is_file():
-                raise BenchError(f"{run.root / parent} is missing")
-        figures = measure(run, os.environ.get("SIGNOFF_SEED", ""))
-    except (BenchError, trim.TrimError, model.ModelError) as problem:
-        print(f"model_bench: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.10g}")
-    return 0
+    return run_command_bench("model_bench", lambda run: measure(run, os.environ.get("SIGNOFF_SEED", "")),
+                             (model.ModelError,))
 
 
 if __name__ == "__main__":

@@ -16,10 +16,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from hearef import model, trim
-from hearef.trim_bench import BenchError, Settings, block_includes, reference_circuit, reference_includes, run_deck
+from hearef.trim_bench import (AMP_PARENT, CORE_PARENT, TAP_NODES, BenchError, Settings, block_includes,
+                               control_block, read_bench_table, reference_circuit, reference_includes, run_deck)
 
-CORE_PARENT = "cells/hearef_core.spice"
-AMP_PARENT = "cells/hearef_amp.spice"
 BAND_HZ = (10.0, 100e3)
 POINTS_PER_DECADE = 20
 READ_TAP = 8
@@ -58,12 +57,11 @@ def _spectra(outputs: list[tuple[str, str, str]], spectrum: str = "onoise_spectr
 
 def gains(solved: model.Model, temp: float) -> dict[str, float]:
     """dV_REF/dx at the read tap for every source x, by central differences, at a characterised temperature."""
-    tap = trim.code_to_tap(READ_TAP - 8)
     found = {}
     for name in SOURCES:
         step = STEP_A if name.startswith("i_") else STEP_V
-        up = solved.solve(temp, model.Disturbance(**{name: step})).vref[tap]
-        down = solved.solve(temp, model.Disturbance(**{name: -step})).vref[tap]
+        up = solved.solve(temp, model.Disturbance(**{name: step})).vref[READ_TAP]
+        down = solved.solve(temp, model.Disturbance(**{name: -step})).vref[READ_TAP]
         found[name] = (up - down) / (2 * step)
     return found
 
@@ -133,23 +131,15 @@ def core_deck(run: Settings, currents: tuple[float, float, float]) -> str:
     branch_a, branch_b, branch_out = currents
     outputs = [(output, "ia", f"noise_{name}.txt") for name, (block, output) in SOURCES.items()
                if block in ("pnp", "resistors")]
-    taps = " ".join(f"tap{tap}" for tap in range(model.TAPS))
     return f"""* Hearef core noise with forced branch currents, corner {run.corner}
 {block_includes(run, CORE_PARENT)}
 
 ia 0 na dc {branch_a:.6g} ac 1
 ib 0 nb dc {branch_b:.6g}
 iout 0 ntop dc {branch_out:.6g}
-xcore na nb ntop {taps} 0 hearef_core
+xcore na nb ntop {TAP_NODES} 0 hearef_core
 
-.control
-set wr_singlescale
-set wr_vecnames
-op
-{_spectra(outputs)}
-.endc
-.end
-"""
+{control_block("op", _spectra(outputs))}"""
 
 
 def sources_deck(run: Settings, gate: float, voltages: tuple[float, float, float]) -> str:
@@ -174,18 +164,10 @@ hcurrent_b current_b 0 vmeter_b 1
 hcurrent_out current_out 0 vmeter_out 1
 xsources vdd 0 pg pcas na_drive nb_drive ntop_drive hearef_sources
 
-.control
-set wr_singlescale
-set wr_vecnames
-op
-{_spectra(outputs)}
-.endc
-.end
-"""
+{control_block("op", _spectra(outputs))}"""
 
 
 def amplifier_deck(run: Settings, common_mode: float, gate: float) -> str:
-    taps = " ".join(f"tap{tap}" for tap in range(model.TAPS))
     return f"""* Hearef amplifier input-referred noise under the bench servo, corner {run.corner}
 {block_includes(run, CORE_PARENT, AMP_PARENT)}
 
@@ -198,41 +180,24 @@ binp servo inn v = v(pg_target) - v(pg)
 
 xamp vdd 0 inn inp pg startb ready hearef_amp
 xsources vdd 0 pg pcas na nb ntop hearef_sources
-xcore na nb ntop {taps} 0 hearef_core
+xcore na nb ntop {TAP_NODES} 0 hearef_core
 
-.control
-set wr_singlescale
-set wr_vecnames
-op
-{_spectra([("v(pg)", "vinput", "noise_v_os.txt")], "inoise_spectrum")}
-.endc
-.end
-"""
+{control_block("op", _spectra([("v(pg)", "vinput", "noise_v_os.txt")], "inoise_spectrum"))}"""
 
 
 def whole_deck(run: Settings) -> str:
-    levels = [f"{trim.pin_level(READ_TAP - 8, pin) * run.vdd:g}" for pin in range(4)]
+    levels = [f"{trim.pin_level(trim.tap_to_code(READ_TAP), pin) * run.vdd:g}" for pin in range(4)]
     return f"""* Hearef output noise at tap{READ_TAP}, whole reference, corner {run.corner}
 {reference_includes(run)}
 
 {reference_circuit(f"{run.vdd:g} ac 1", levels)}
 
-.control
-set wr_singlescale
-set wr_vecnames
-op
-{_spectra([(f"v(xdut.tap{READ_TAP})", "vsupply", "noise_whole.txt")])}
-.endc
-.end
-"""
+{control_block("op", _spectra([(f"v(xdut.tap{READ_TAP})", "vsupply", "noise_whole.txt")]))}"""
 
 
 def read_spectrum(run: Settings, name: str) -> Spectrum:
     path = run.folder / f"noise_{name}.txt"
-    try:
-        table = trim.read_table(path)
-    except trim.TrimError as error:
-        raise BenchError(str(error)) from None
+    table = read_bench_table(path)
     columns = [column for column in table if column != "frequency"]
     if "frequency" not in table or len(columns) != 1:
         raise BenchError(f"{path.name} does not hold frequency and one spectrum")

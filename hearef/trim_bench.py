@@ -20,8 +20,11 @@ import numpy as np
 
 from hearef import trim
 
-PARENTS = ("cells/hearef.spice", "cells/hearef_core.spice", "cells/hearef_amp.spice")
+CORE_PARENT = "cells/hearef_core.spice"
+AMP_PARENT = "cells/hearef_amp.spice"
+PARENTS = ("cells/hearef.spice", CORE_PARENT, AMP_PARENT)
 NEXT_STAGE = "benches/next_stage.spice"
+TAP_NODES = " ".join(f"tap{tap}" for tap in range(len(trim.CODES)))
 
 SEARCH_TEMP_C = 27.0
 RAMP_S = 10e-6
@@ -125,6 +128,11 @@ def reference_includes(run: Settings) -> str:
     return block_includes(run, *PARENTS, NEXT_STAGE)
 
 
+def control_block(*commands: str) -> str:
+    """The .control section of a deck whose tables are read back with trim.read_table, and the deck's end."""
+    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", *commands, ".endc", ".end", ""])
+
+
 def reference_circuit(supply: str, pins: list[str]) -> str:
     lines = [f"vsupply supply 0 {supply}", "rsupply supply vdd_sense 1", "vmeter vdd_sense vdd 0"]
     for pin, source in enumerate(pins):
@@ -143,15 +151,8 @@ def search_deck(run: Settings, schedule: list[Slot]) -> str:
 
 {reference_circuit(f"pwl(0 0 {_us(RAMP_S)} {run.vdd:g})", [pin_wave(pin, schedule, run.vdd) for pin in range(4)])}
 
-.control
-set wr_singlescale
-set wr_vecnames
-save v(vref) i(vmeter) v(xdut.na) v(xdut.nb)
-tran 50n {_us(stop)}
-wrdata search.txt v(vref) i(vmeter) v(xdut.na) v(xdut.nb)
-.endc
-.end
-"""
+{control_block("save v(vref) i(vmeter) v(xdut.na) v(xdut.nb)", f"tran 50n {_us(stop)}",
+              "wrdata search.txt v(vref) i(vmeter) v(xdut.na) v(xdut.nb)")}"""
 
 
 def tc_deck(run: Settings, code: int) -> str:
@@ -163,15 +164,7 @@ def tc_deck(run: Settings, code: int) -> str:
 
 {reference_circuit(f"{run.vdd:g}", levels)}
 
-.control
-set wr_singlescale
-set wr_vecnames
-save v(vref) i(vmeter)
-dc temp {low:g} {high:g} {TC_STEP_C:g}
-wrdata tc.txt v(vref) i(vmeter)
-.endc
-.end
-"""
+{control_block("save v(vref) i(vmeter)", f"dc temp {low:g} {high:g} {TC_STEP_C:g}", "wrdata tc.txt v(vref) i(vmeter)")}"""
 
 
 # Running and logs
@@ -214,7 +207,15 @@ def run_deck(run: Settings, name: str, deck: str) -> str:
 
 # Operating point checks
 
-def _column(table: dict[str, np.ndarray], name: str, where: str) -> np.ndarray:
+def read_bench_table(path: Path) -> dict[str, np.ndarray]:
+    """A table that a deck wrote, with any fault in it reported as a bench error."""
+    try:
+        return trim.read_table(path)
+    except trim.TrimError as error:
+        raise BenchError(str(error)) from None
+
+
+def column(table: dict[str, np.ndarray], name: str, where: str) -> np.ndarray:
     if name not in table:
         raise BenchError(f"the {where} table has no column {name}")
     return table[name]
@@ -230,9 +231,9 @@ def _working(vref: float, current: float, where: str) -> None:
 
 def search_readings(table: dict[str, np.ndarray], schedule: list[Slot]) -> dict[int, float]:
     """VREF at the end of every slot, after checking the slot's current, window and settling."""
-    time = _column(table, "time", "search")
-    vref = _column(table, "v(vref)", "search")
-    current = _column(table, "i(vmeter)", "search")
+    time = column(table, "time", "search")
+    vref = column(table, "v(vref)", "search")
+    current = column(table, "i(vmeter)", "search")
     if np.any(np.diff(time) <= 0):
         raise BenchError("the search table's time is not increasing")
     if time[-1] < schedule[-1].read:
@@ -257,8 +258,8 @@ def search_offset(table: dict[str, np.ndarray], schedule: list[Slot]) -> float:
 
     The trim code sits after the loop, so every slot must read the same error.
     """
-    time = _column(table, "time", "search")
-    error = _column(table, "v(xdut.na)", "search") - _column(table, "v(xdut.nb)", "search")
+    time = column(table, "time", "search")
+    error = column(table, "v(xdut.na)", "search") - column(table, "v(xdut.nb)", "search")
     readings = np.array([np.interp(slot.read, time, error) for slot in schedule])
     if readings.max() - readings.min() > OFFSET_SPREAD_V:
         raise BenchError(f"the amplifier input error moves {(readings.max() - readings.min()) * 1e3:.3g} mV "
@@ -269,9 +270,9 @@ def search_offset(table: dict[str, np.ndarray], schedule: list[Slot]) -> float:
 
 
 def tc_sweep(table: dict[str, np.ndarray]) -> list[tuple[float, float]]:
-    temps = _column(table, "temp-sweep", "temperature")
-    vref = _column(table, "v(vref)", "temperature")
-    current = _column(table, "i(vmeter)", "temperature")
+    temps = column(table, "temp-sweep", "temperature")
+    vref = column(table, "v(vref)", "temperature")
+    current = column(table, "i(vmeter)", "temperature")
     for temp, value, supply in zip(temps, vref, current):
         _working(float(value), float(supply), f"{temp:g} C")
     return list(zip(temps.tolist(), vref.tolist()))
@@ -305,15 +306,20 @@ def measure(run: Settings) -> dict[str, float]:
             "step_min_mv": step_min * 1e3, "step_max_mv": step_max * 1e3, "offset_mv": offset * 1e3}
 
 
-def main() -> int:
+def run_command_bench(name: str, measure_run, errors: tuple[type[Exception], ...] = ()) -> int:
+    """Runs measure_run on signoff's settings and prints its figures; a bench fault exits 1 with its reason."""
     try:
-        figures = measure(settings(dict(os.environ), Path.cwd()))
-    except (BenchError, trim.TrimError) as problem:
-        print(f"trim_bench: {problem}", file=sys.stderr)
+        figures = measure_run(settings(dict(os.environ), Path.cwd()))
+    except (BenchError, trim.TrimError, *errors) as problem:
+        print(f"{name}: {problem}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.10g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.10g}")
     return 0
+
+
+def main() -> int:
+    return run_command_bench("trim_bench", measure)
 
 
 if __name__ == "__main__":
