@@ -219,11 +219,15 @@ def read_power_on(spec, values):
     chosen = [value for value in points(values, "startup_peak") if value.where.split()[0] == corner]
     if not chosen:
         raise PlotError(f"values.csv has no startup_peak at {corner}")
-    return bench_plot(spec, "power_on", draw_power_on, chosen, ["time", "v(vref)", "i(vmeter)"])
+    plot = bench_plot(spec, "power_on", draw_transient, chosen, ["time", "v(vref)", "i(vmeter)"])
+    plot.data |= {"lower": ("i(vmeter)", "Supply current (µA)", 1e6), "title": "Power-on at the typical corner, untrimmed"}
+    return plot
 
 
 def read_supply_dip(spec, values):
-    return bench_plot(spec, "supply_dip", draw_supply_dip, points(values, "dip_peak"), ["time", "v(vref)", "v(supply)"])
+    plot = bench_plot(spec, "supply_dip", draw_transient, points(values, "dip_peak"), ["time", "v(vref)", "v(supply)"])
+    plot.data |= {"lower": ("v(supply)", "VDD (V)", 1.0), "title": "Supply dips, untrimmed"}
+    return plot
 
 
 def read_samples(spec, values):
@@ -341,30 +345,19 @@ def draw_loop(data, path):
     finish(fig, [gain, phase], path)
 
 
-def draw_power_on(data, path):
-    fig, (vref, current) = figure(TALL_IN, rows=2)
+def draw_transient(data, path):
+    """VREF above and a second waveform below, against time, for each chosen point."""
+    lower_name, lower_label, lower_scale = data["lower"]
+    fig, (vref, lower) = figure(TALL_IN, rows=2)
     for value, columns in data["curves"]:
         time_us = columns["time"] * 1e6
         vref.plot(time_us, columns["v(vref)"], label=label(value.where))
-        current.plot(time_us, columns["i(vmeter)"] * 1e6)
+        lower.plot(time_us, columns[lower_name] * lower_scale)
     vref.set_ylabel("VREF (V)")
-    current.set_ylabel("Supply current (µA)")
-    current.set_xlabel("Time (µs)")
-    vref.set_title("Power-on at the typical corner, untrimmed")
-    finish(fig, [vref, current], path)
-
-
-def draw_supply_dip(data, path):
-    fig, (vref, supply) = figure(TALL_IN, rows=2)
-    for value, columns in data["curves"]:
-        time_us = columns["time"] * 1e6
-        vref.plot(time_us, columns["v(vref)"], label=label(value.where))
-        supply.plot(time_us, columns["v(supply)"])
-    vref.set_ylabel("VREF (V)")
-    supply.set_ylabel("VDD (V)")
-    supply.set_xlabel("Time (µs)")
-    vref.set_title("Supply dips, untrimmed")
-    finish(fig, [vref, supply], path)
+    lower.set_ylabel(lower_label)
+    lower.set_xlabel("Time (µs)")
+    vref.set_title(data["title"])
+    finish(fig, [vref, lower], path)
 
 
 def draw_samples(data, path):
