@@ -71,7 +71,7 @@ Every binding row keeps at least 30% of its limit as margin (6 dB for PSRR, 10 d
 
 The crossings of process, supply, temperature and passives are in doc/crossings.md. Every block works at all five and holds every row but the dip.
 
-The output noise at tap8 from 10 Hz to 100 kHz is 147 uV rms at tt in the model bench's .noise of the whole reference, and the model gives 149.5 uV rms. The amplifier's input noise is the main contributor (42% of the power, reaching VREF about ten times over), with the PNP array's shot and 1/f noise close behind (41%), then the resistors (11%) and the sources (6%). The kit's res_high_po has no 1/f noise, so the resistors' share below a few kilohertz is a lower bound.
+In the same `make datasheet` run of 12fb72c, the output noise at tap8 from 10 Hz to 100 kHz is 147 uV rms at tt in the model bench's .noise of the whole reference, and the model gives 149.5 uV rms. The amplifier's input noise is the main contributor (42% of the power, reaching VREF about ten times over), with the PNP array's shot and 1/f noise close behind (41%), then the resistors (11%) and the sources (6%). The kit's res_high_po has no 1/f noise, so the resistors' share below a few kilohertz is a lower bound.
 
 ## Records
 

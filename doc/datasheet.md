@@ -20,10 +20,10 @@ The core is a three-branch bandgap with a 1:8 pnp_05v5 array and res_high_po res
 | Supply VDD | 2.7 V to 5.5 V |
 | Temperature | -40 C to 125 C |
 | Load on VREF | no DC current; up to 1 pF and two NMOS pair gates, as in the characterisation bench |
-| TRIM pins | held at VSS or VDD in operation; an open pin reads 0 (pull-down of 0.1 uA to 0.25 uA) |
+| TRIM pins | held at VSS or VDD in operation; an open pin reads 0 (pull-down of 0.1 uA to 0.25 uA in the recorded `make trim_step` run on commit 79a1d86) |
 | Supply ramp | characterised with a 10 us ramp from 0 V |
 
-The process corners used throughout are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high resistor and capacitor values) and ff_hot (ff, 5.5 V, 125 C, low values), each with the supplies and temperatures its row names.
+Unless a figure names another run, it comes from `make datasheet` on commit 12fb72c. The process corners used throughout are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high resistor and capacitor values) and ff_hot (ff, 5.5 V, 125 C, low values), each with the supplies and temperatures its row names.
 
 ## Characteristics
 
@@ -109,7 +109,7 @@ The code c runs from -8 to 7 and selects tap c + 8 of the R2 string. VREF moves 
 | 0100 | 4 | tap12 | +15.6 mV |
 | 0111 | 7 | tap15 | +27.3 mV |
 
-The code may change while the reference runs. The recorded code step from 1000 to 0111 (tap0 to tap15) at every corner gave a VREF glitch within 0.42 mV beyond the two settled values (`make trim_step`, run on commit 79a1d86). A pin ramped slowly draws at most 0.96 uA while it crosses its threshold.
+The code may change while the reference runs. The recorded code step from 1000 to 0111 (tap0 to tap15) at every corner gave a VREF glitch within 0.42 mV beyond the two settled values (`make trim_step`, run on commit 79a1d86). In the same recorded run a pin ramped slowly draws at most 0.96 uA while it crosses its threshold.
 
 ## Start-up and supply dips
 

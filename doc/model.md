@@ -77,4 +77,4 @@ The kit's res_high_po has thermal noise only. Real high-resistance poly also has
 
 ## Planted fault
 
-The model reads its blocks from the same netlist as the whole reference, so a slip in a block moves the model and the transistors together and the agreement row can't catch it. The project row model_vref therefore holds the model's own VREF at code 0 and 27 C to the vref_typical window (1.2165 V to 1.2535 V). The planted fault fault_model_circuit types the output source of hearef_sources 22 um wide instead of 20 um, and the model then reads 1.2883 V.
+The model reads its blocks from the same netlist as the whole reference, so a slip in a block moves the model and the transistors together and the agreement row can't catch it. The project row model_vref therefore holds the model's own VREF at code 0 and 27 C to the vref_typical window (1.2165 V to 1.2535 V). The planted fault fault_model_circuit types the output source of hearef_sources 22 um wide instead of 20 um, and in the fault run of the same `make datasheet` run the model reads 1.2883 V.
