@@ -1,4 +1,4 @@
-* Hearef line regulation: power-up at 2.7 V, then VREF over a supply sweep from 2.7 V to 5.5 V
+* Hearef line regulation: power-up at 2.7 V, then VREF over a supply sweep from 2.7 V to 5.5 V, and the supply current at 2.6 V
 
 .include hearef_cells.spice
 
@@ -26,20 +26,27 @@ set settled = $&vref_settled
 * Every point of the sweep must be the working state that the ramp reached.
 * The reset is needed because a .dc run straight after the transient lands on a false solution in ngspice 45.
 reset
-dc vsupply 2.7 5.5 0.05
+dc vsupply 2.6 5.5 0.05
 set wr_singlescale
 set wr_vecnames
 wrdata line.txt v(vref)
 let current_ua = i(vmeter) * 1e6
 meas dc current_min min current_ua
 meas dc det_max max v(xdut.xstartup.det)
-meas dc vref_max max v(vref)
-meas dc vref_min min v(vref)
+meas dc vref_max max v(vref) from=2.7 to=5.5
+meas dc vref_min min v(vref) from=2.7 to=5.5
 meas dc vref_low find v(vref) at=2.7
+
+* Every current of the amplifier is a copy of one bias and VREF rests on their ratios, so a starved bias
+* below 2.7 V shows in the supply current and not in VREF.
+meas dc current_floor find current_ua at=2.7
+meas dc current_below find current_ua at=2.6
 let start_offset_mv = abs(vref_low - $settled) * 1e3
 let vref_change_mv = (vref_max - vref_min) * 1e3
+let current_change_pct = (current_below / current_floor - 1) * 100
 if (current_min > 10) & (det_max < 0.5) & (vref_min > 1.0) & (vref_max < 1.5) & (start_offset_mv < 0.5)
   echo "vref_change_mv = $&vref_change_mv"
+  echo "current_change_pct = $&current_change_pct"
 else
   echo "hearef left its working state in the sweep: current $&current_min uA, start-up gate $&det_max V, VREF $&vref_min to $&vref_max V, $&start_offset_mv mV from the powered-up state"
 end

@@ -1,44 +1,63 @@
-* Hearef supply steps: 3.3 V to 3.8 V in 0.5 us and 2.7 V to 5.5 V in 10 us, up and back down
+* Hearef supply steps: from {vdd} to the other end of 2.7 V to 5.5 V and back in 1 us, and by 0.5 V in 0.5 us, code 0000
 
 .include hearef_cells.spice
 
-* Ramp to 3.3 V, small steps at 100 us and 200 us, 2.7 V at 300 us, large steps at 400 us and 500 us
-vsupply supply 0 pwl(0 0 10u 3.3 100u 3.3 100.5u 3.8 200u 3.8 200.5u 3.3 290u 3.3 290.5u 2.7 400u 2.7 410u 5.5 500u 5.5 510u 2.7 600u 2.7)
+.param vdd=3.3
+.param far={vdd > 4.1 ? 2.7 : 5.5}
+.param near={vdd > 5.0 ? vdd - 0.5 : vdd + 0.5}
+
+* Ramp to {vdd}, small step out at 60 us and back at 120 us, large step out at 180 us and back at 260 us
+vsupply supply 0 pwl(0 0 10u {vdd} 60u {vdd} 60.5u {near} 120u {near} 120.5u {vdd}
++ 180u {vdd} 181u {far} 260u {far} 261u {vdd} 340u {vdd})
 rsupply supply vdd_sense 1
 vmeter vdd_sense vdd_pin 0
+
+* Code 0000 through 1 kOhm
 vtrim trim_drive 0 0
 rtrim0 trim_drive trim0 1k
 rtrim1 trim_drive trim1 1k
 rtrim2 trim_drive trim2 1k
 rtrim3 trim_drive trim3 1k
+
 xdut vdd_pin 0 vref trim0 trim1 trim2 trim3 hearef
 xload vref supply 0 hearef_next_stage
 
 .control
-save v(vref) i(vmeter) v(xdut.xstartup.det)
-tran 50n 600u
-meas tran base_33 avg v(vref) from=90u to=100u
-meas tran small_up_max max v(vref) from=100u to=200u
-meas tran small_up_min min v(vref) from=100u to=200u
-meas tran small_down_max max v(vref) from=200u to=290u
-meas tran small_down_min min v(vref) from=200u to=290u
-meas tran base_27 avg v(vref) from=390u to=400u
-meas tran large_up_max max v(vref) from=400u to=500u
-meas tran large_up_min min v(vref) from=400u to=500u
-meas tran large_down_max max v(vref) from=500u to=600u
-meas tran large_down_min min v(vref) from=500u to=600u
-meas tran end_27 avg v(vref) from=590u to=600u
-meas tran det_end avg v(xdut.xstartup.det) from=590u to=600u
-let small_step_mv = max(small_up_max - base_33, small_down_max - base_33) * 1e3
-let small_dip_mv = max(base_33 - small_up_min, base_33 - small_down_min) * 1e3
-let large_step_mv = max(large_up_max - base_27, large_down_max - base_27) * 1e3
-let large_dip_mv = max(base_27 - large_up_min, base_27 - large_down_min) * 1e3
-let end_shift_mv = (end_27 - base_27) * 1e3
-echo "small_step_overshoot_mv = $&small_step_mv"
-echo "small_step_undershoot_mv = $&small_dip_mv"
-echo "large_step_overshoot_mv = $&large_step_mv"
-echo "large_step_undershoot_mv = $&large_dip_mv"
-echo "end_shift_mv = $&end_shift_mv"
-echo "startup_gate_end_v = $&det_end"
+save v(vref) v(supply) i(vmeter) v(xdut.xstartup.det)
+tran 20n 340u
+set wr_singlescale
+set wr_vecnames
+wrdata supply_step.txt v(vref) v(supply)
+
+* Each step against the level settled before it
+meas tran base avg v(vref) from=50u to=60u
+meas tran base_near avg v(vref) from=170u to=180u
+meas tran base_far avg v(vref) from=250u to=260u
+meas tran end_level avg v(vref) from=330u to=340u
+meas tran det_end avg v(xdut.xstartup.det) from=330u to=340u
+meas tran current_end avg i(vmeter) from=330u to=340u
+meas tran small_max max v(vref) from=60u to=180u
+meas tran small_min min v(vref) from=60u to=180u
+meas tran large_out_max max v(vref) from=180u to=260u
+meas tran large_out_min min v(vref) from=180u to=260u
+meas tran large_back_max max v(vref) from=260u to=340u
+meas tran large_back_min min v(vref) from=260u to=340u
+
+let small_pct = max(small_max / base - 1, 1 - small_min / base) * 100
+let large_out_pct = max(large_out_max / base - 1, 1 - large_out_min / base) * 100
+let large_back_pct = max(large_back_max / base_far - 1, 1 - large_back_min / base_far) * 100
+let step_error_pct = max(small_pct, max(large_out_pct, large_back_pct))
+let current_ua = current_end * 1e6
+let end_shift_mv = abs(end_level - base) * 1e3
+
+* A step can leave the zero-current state behind, so the end state is checked before any figure.
+if (current_ua > 10) & (end_level > 1.0) & (end_level < 1.5) & (det_end < 0.5) & (end_shift_mv < 1)
+  echo "step_error_pct = $&step_error_pct"
+  echo "small_step_pct = $&small_pct"
+  echo "large_step_out_pct = $&large_out_pct"
+  echo "large_step_back_pct = $&large_back_pct"
+else
+  echo "hearef did not return to its working state: current $&current_ua uA, VREF $&end_level V, $&end_shift_mv mV from before the steps"
+end
 .endc
 .end

@@ -59,13 +59,13 @@ xrz zc out1 VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ about 4/gm2, small enoug
 * xmpd holds the second stage at about 1.2 uA, so Cc never charges to a voltage that the loop must later slew back
 * while every branch overshoots.
 xmr clamp out1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=8 ad=12.5 as=12.5 pd=51 ps=51
-xmrn clamp nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
-xmpd out1 clamp pdn out1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+xmrn clamp nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.8 as=0.8 pd=4.2 ps=4.2
+xmci clampn clamp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
+xmcp clampn pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=14 ad=0.25 as=0.25 pd=2 ps=2
+xmpd out1 clampn pdn VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 
 * While starting the clamp compares with 0.375 uA, so the second stage already carries 3/4 of the sink's 4 uA
 * when the start-up lets go and pg does not drop at the hand-over.
-xmrw rw startb clamp VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
-xmrw1 rw nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.9 l=20 ad=0.45 as=0.45 pd=2.7 ps=2.7
 xrpd pdn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * Holds the second stage near its clamp while starting, with 5 uA that the clamp overrides

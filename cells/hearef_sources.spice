@@ -20,8 +20,8 @@ xmco ntop pcas so so sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=
 * Its own cascode on pcas keeps pcas below VDD - Vth while the start-up holds pg low, so the cascodes never cut off.
 xmpc sc pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
 xmcc pcas pcas sc sc sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
-xrp1 pcas rp1 VSS sky130_fd_pr__res_high_po w=0.35 l=275
-xrp2 rp1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=275
+xrp1 pcas rp1 VSS sky130_fd_pr__res_high_po w=0.35 l=150
+xrp2 rp1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150
 
 * Long nets to the core and the gates on pg
 cwire_na na VSS 60f $ estimated wire load

@@ -36,7 +36,6 @@ xmin startb det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 
 * Preset of pg while starting
 * A quarter-size diode-connected copy of a core source is switched onto pg. It takes the 1 uA that the clamped
 * second stage leaves of the sink's 4 uA, so the core waits near its final current and no higher.
-xmpre preset pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
-xmtn preset det pg VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
-xmtp preset startb pg VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+xmps preset startb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
+xmpre pg pg preset preset sky130_fd_pr__pfet_g5v0d10v5 w=10 l=14 ad=5 as=5 pd=21 ps=21
 .ends hearef_startup
