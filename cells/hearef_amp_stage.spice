@@ -2,34 +2,35 @@
 
 .subckt hearef_amp_stage VDD VSS inn out startb ready tail fa fb nbias mir out1
 
-* Bias, 1 uA of Vgs over 850 kOhm
+* Bias, 0.5 uA of Vgs over 1.7 MOhm
+* Half-width diodes at half current keep the density, so every copy on pbias and nbias carries its own current.
 * The amplifier keeps its own bias rather than a copy of pg, so no bias grows as pg falls at power-up.
-xmn1 bn bc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-xmn2 pbias bn bc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-xrb1 bc rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=425
-xrb2 rb1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=425
-xmp1 pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
-xmp2 bn pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
+xmn1 bn bc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xmn2 pbias bn bc VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xrb1 bc rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=850
+xrb2 rb1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=850
+xmp1 pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
+xmp2 bn pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
 xmkick bn startb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ starts the bias while startb is low
 
 * Tail, 4 uA
 xmt tail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=14 ad=10 as=10 pd=41 ps=41
 
-* Sink bias, 2.4 uA into a copy of the sink stack, so the 3 pF of sink gates charges in about 2 us
-xmbn nbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=14 ad=6 as=6 pd=25 ps=25
-xmdn1 nbias nbias dn VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4 as=4 pd=17 ps=17
-xmdn2 dn nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=4 as=4 pd=17 ps=17
+* Sink bias, 1.2 uA into a half-width copy of the sink stack
+xmbn nbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=14 ad=3 as=3 pd=13 ps=13
+xmdn1 nbias nbias dn VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9
+xmdn2 dn nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9
 
 * Reference for the clamp, 0.5 uA into a small diode
 * It is up as soon as pbias is, while the sink gates on nbias take microseconds, so the clamp holds out1 from the start.
 xmbq nref pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
 xmdq nref nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=1 as=1 pd=5 ps=5
 
-* Ready, the current of a 1/8 replica of the tail and of one input device, into a diode
+* Ready, the current of a 1/16 replica of the tail and of one input device, into a diode
 * The replica reads the pair's headroom at the same inn, so ready rises only once the real tail can conduct.
-xmtr rtail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
-xmir ready inn rtail rtail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=20 as=20 pd=81 ps=81
-xmrd ready ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xmtr rtail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=14 ad=0.625 as=0.625 pd=3.5 ps=3.5
+xmir ready inn rtail rtail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=10 as=10 pd=41 ps=41
+xmrd ready ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.25 as=0.25 pd=2 ps=2
 
 * Cascode bias
 * The diode matches the cascodes' density and body, so the folding nodes sit near 0.5 uA x 1.3 MOhm, 0.62 V to 0.74 V
@@ -58,8 +59,8 @@ xrz zc out1 VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ about 4/gm2, small enoug
 * A replica of the second stage at 1/8 compares itself with 0.15 uA. When the first stage drives out1 towards VDD,
 * xmpd holds the second stage at about 1.2 uA, so Cc never charges to a voltage that the loop must later slew back
 * while every branch overshoots.
-xmr clamp out1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=8 ad=12.5 as=12.5 pd=51 ps=51
-xmrn clamp nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.8 as=0.8 pd=4.2 ps=4.2
+xmr clamp out1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=8 ad=6.25 as=6.25 pd=26 ps=26
+xmrn clamp nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=20 ad=0.4 as=0.4 pd=2.6 ps=2.6
 xmci clampn clamp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
 xmcp clampn pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=14 ad=0.25 as=0.25 pd=2 ps=2
 xmpd out1 clampn pdn VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5

@@ -15,13 +15,14 @@ xmca na pcas sa sa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 xmcb nb pcas sb sb sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 xmco ntop pcas so so sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 
-* pcas bias, a quarter-size branch into 550 kOhm, rising with temperature as the cascode Vsg falls
-* 550 kOhm splits the margins at 2.7 V: 0.3 V on the main devices at ff, 125 C and on the output cascode at ss, -40 C.
+* pcas bias, an eighth-size branch into 600 kOhm, rising with temperature as the cascode Vsg falls
+* pcas sits near 0.3 V, low enough that the main devices stay saturated down to about 2 V, so the core current
+* does not jump as a supply that dipped to 2 V comes back. The output cascode keeps about 0.3 V at ss, -40 C, 2.7 V.
 * Its own cascode on pcas keeps pcas below VDD - Vth while the start-up holds pg low, so the cascodes never cut off.
-xmpc sc pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
-xmcc pcas pcas sc sc sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
-xrp1 pcas rp1 VSS sky130_fd_pr__res_high_po w=0.35 l=150
-xrp2 rp1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150
+xmpc sc pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
+xmcc pcas pcas sc sc sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=4 ad=1.25 as=1.25 pd=6 ps=6
+xrp1 pcas rp1 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xrp2 rp1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300
 
 * Long nets to the core and the gates on pg
 cwire_na na VSS 60f $ estimated wire load

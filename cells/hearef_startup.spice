@@ -2,7 +2,7 @@
 
 .subckt hearef_startup VDD VSS pg pcas startb ready
 
-* Sense copy, a quarter of a core branch
+* Sense copy, a quarter of a core branch while starting
 xms ss pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
 xmsc sense pcas ss ss sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
 
@@ -12,13 +12,21 @@ xrk2 rk1 rk2 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xrk3 rk2 rk3 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xrk4 rk3 rk4 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 
-* Hysteresis, a further 2 MOhm shorted while starting
-* Once released, the detector holds at half the release current, so the loop's own settling can't
-* hand the core back to the start-up.
+* Hysteresis, a further 6 MOhm shorted while starting
+* Once released, the detector holds at a quarter of the release current, so the loop's own settling can't
+* hand the core back to the start-up. The sense copy then runs in triode at about VDD / 8 MOhm.
 xrk5 rk4 rk5 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xrk6 rk5 rk6 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xrk7 rk6 rk7 VSS sky130_fd_pr__res_high_po w=0.35 l=500
-xrk8 rk7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrk8 rk7 rk8 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrk9 rk8 rk9 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrk10 rk9 rk10 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrk11 rk10 rk11 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrk12 rk11 rk12 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrk13 rk12 rk13 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrk14 rk13 rk14 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrk15 rk14 rk15 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrk16 rk15 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xmhy rk4 det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 
 * Release needs the core current and the amplifier's ready together
@@ -26,8 +34,17 @@ xmhy rk4 det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 * only above about 2.3 V, while the core can run from about 1.8 V.
 xmdet det sense armed VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 xmready armed ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
-xmup1 det VSS upm VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ always on, so det is high with no core current
-xmup2 upm VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* Pull-up of det, always on, so det is high with no core current
+* Once released only a third of it stays, because its current grows with VDD and it is drawn for as long as the
+* reference runs. The weaker pull-up also widens the hysteresis.
+xmup1 det VSS upm1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmup2 upm1 VSS upm2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmup3 upm2 VSS upm3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmup4 upm3 VSS upm4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmup5 upm4 VSS upm5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmup6 upm5 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmus1 det startb usm VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmus2 usm startb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * startb, low while starting
 xmip startb det VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
