@@ -1,9 +1,9 @@
 """Error model of Hearef: V_REF over temperature from the characterised blocks.
 
-The loop holds nb - na at the amplifier's input error Vos, so the current I of
+The loop holds na - nb at the amplifier's input error Vos, so the current I of
 the Q1 branch solves
 
-    k_B I R1(T) = V_EB1(I, T) - V_EB2(k_B I, T) + Vos(T)
+    k_B I R1(T) = V_EB1(I, T) - V_EB2(k_B I, T) - Vos(T)
 
 where V_EB2 is the voltage of the eight-transistor group at its total current,
 and the output is
@@ -177,7 +177,7 @@ class Sources:
 
 @dataclass(frozen=True)
 class Amplifier:
-    """Input error nb - na that the amplifier needs to hold pg, arrays [pg setting, temperature]."""
+    """Input error na - nb that the amplifier needs to hold pg, arrays [pg setting, temperature]."""
     temps: np.ndarray
     pg: np.ndarray
     vos: np.ndarray
@@ -267,14 +267,14 @@ class Model:
         return int(found[0])
 
     def _loop_error(self, current: float, index: int, disturbance: Disturbance) -> float:
-        """nb - na - Vos for a current I of the Q1 branch; zero at the solution."""
+        """nb - na + Vos for a current I of the Q1 branch; zero at the solution."""
         core, sources = self.core, self.sources
         branch_b = sources.k_b(current, index) * current + disturbance.i_b
         na = core.v_eb1(current + disturbance.i_a, index) + disturbance.v_q1
         nb = (branch_b * core.r1_at(branch_b, index) + disturbance.v_r1
               + core.v_eb2(branch_b, index) + disturbance.v_q2)
         vos = self.amplifier.offset(sources.gate(current, index), index) + disturbance.v_os
-        return nb - na - vos
+        return nb - na + vos
 
     def _current_range(self, index: int) -> tuple[float, float]:
         _, log_current = self.sources._usable(index)

@@ -19,8 +19,9 @@ from pathlib import Path
 import numpy as np
 
 from hearef import model, noise, trim
-from hearef.trim_bench import (AMP_PARENT, CORE_PARENT, TAP_NODES, BenchError, Settings, block_includes, column,
-                               control_block, read_bench_table, run_command_bench, run_deck, tc_deck, tc_sweep)
+from hearef.trim_bench import (AMP_PARENT, CORE_PARENT, DC_OPTIONS, TAP_NODES, BenchError, Settings,
+                               amplifier_instance, block_includes, column, control_block, input_error,
+                               read_bench_table, run_command_bench, run_deck, tc_deck, tc_sweep)
 
 TEMP_STEP_C = 5
 CURRENTS_A = (1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8.5e-6)
@@ -109,6 +110,7 @@ def core_deck(run: Settings) -> str:
                  + " ".join(f"v(tap{tap})" for tap in range(model.TAPS))]
     return f"""* Hearef core with forced branch currents, corner {run.corner}
 {block_includes(run, CORE_PARENT)}
+{DC_OPTIONS}
 
 ia 0 na dc 1u
 ib 0 nb dc 1u
@@ -124,6 +126,7 @@ def sources_deck(run: Settings) -> str:
     low_t, high_t = trim.TEMP_RANGE_C
     return f"""* Hearef sources into the core, pg swept, corner {run.corner}
 {block_includes(run, CORE_PARENT)}
+{DC_OPTIONS}
 
 vsupply vdd 0 {run.vdd:g}
 vgate vdd pg 1.5
@@ -146,10 +149,10 @@ def amplifier_deck(run: Settings, temps: np.ndarray, common_mode: list[float], g
     runs = []
     for number, shift in enumerate(PG_SHIFTS_V):
         runs += [f"alter vshift dc = {-shift:g}", _temp_sweep(),
-                 "let input_error = v(inp) - v(inn)",
-                 f"wrdata amplifier_{number}.txt v(temp_probe) input_error v(pg) v(pg_target)"]
+                 f"wrdata amplifier_{number}.txt v(temp_probe) v(inn) v(inp) v(pg) v(pg_target)"]
     return f"""* Hearef amplifier holding pg, with the sources and core as its load, corner {run.corner}
 {block_includes(run, CORE_PARENT, AMP_PARENT)}
+{DC_OPTIONS}
 
 vsupply vdd 0 {run.vdd:g}
 vstartb startb 0 {run.vdd:g}
@@ -161,7 +164,7 @@ bgate pg_model 0 v = {_pwl_of_temperature(temps, gates)}
 vshift pg_model pg_target 0
 binp inp inn v = v(pg_target) - v(pg)
 
-xamp vdd 0 inn inp pg startb ready hearef_amp
+{amplifier_instance("inn", "inp", "pg")}
 xsources vdd 0 pg pcas na nb ntop hearef_sources
 xcore na nb ntop {TAP_NODES} 0 hearef_core
 
@@ -216,7 +219,7 @@ def read_amplifier(folder: Path, temps: np.ndarray) -> model.Amplifier:
         path = folder / f"amplifier_{number}.txt"
         table = read_bench_table(path)
         _check_temps(column(table, "v(temp_probe)", path.name), temps, path)
-        error = column(table, "input_error", path.name)
+        error = input_error(column(table, "v(inn)", path.name), column(table, "v(inp)", path.name))
 
         # Out of its linear range the amplifier would need far more than its offset to hold pg.
         if np.max(np.abs(error)) > OFFSET_LIMIT_V:

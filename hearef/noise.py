@@ -5,7 +5,8 @@ currents (PNP and resistor noise), the sources into fixed voltages (branch
 current noise) and the amplifier under the bench servo (input-referred noise).
 The model turns each source into V_REF at the tap by its own small-signal gain,
 and the powers add as uncorrelated. The whole reference's .noise at tap8 is run
-beside it for comparison only.
+beside it for comparison only. Every deck, operating point and gain is at the
+corner's own temperature.
 """
 
 from __future__ import annotations
@@ -16,8 +17,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from hearef import model, trim
-from hearef.trim_bench import (AMP_PARENT, CORE_PARENT, TAP_NODES, BenchError, Settings, block_includes,
-                               control_block, read_bench_table, reference_circuit, reference_includes, run_deck)
+from hearef.trim_bench import (AMP_PARENT, CORE_PARENT, TAP_NODES, BenchError, Settings, amplifier_instance,
+                               block_includes, control_block, read_bench_table, reference_circuit, reference_includes,
+                               run_deck)
 
 BAND_HZ = (10.0, 100e3)
 POINTS_PER_DECADE = 20
@@ -133,6 +135,7 @@ def core_deck(run: Settings, currents: tuple[float, float, float]) -> str:
                if block in ("pnp", "resistors")]
     return f"""* Hearef core noise with forced branch currents, corner {run.corner}
 {block_includes(run, CORE_PARENT)}
+.temp {run.temp:g}
 
 ia 0 na dc {branch_a:.6g} ac 1
 ib 0 nb dc {branch_b:.6g}
@@ -148,6 +151,7 @@ def sources_deck(run: Settings, gate: float, voltages: tuple[float, float, float
                if block == "sources"]
     return f"""* Hearef sources noise into fixed voltages, pg held, corner {run.corner}
 {block_includes(run)}
+.temp {run.temp:g}
 
 vsupply vdd 0 {run.vdd:g}
 vgate vdd pg {run.vdd - gate:.9g} ac 1
@@ -170,6 +174,7 @@ xsources vdd 0 pg pcas na_drive nb_drive ntop_drive hearef_sources
 def amplifier_deck(run: Settings, common_mode: float, gate: float) -> str:
     return f"""* Hearef amplifier input-referred noise under the bench servo, corner {run.corner}
 {block_includes(run, CORE_PARENT, AMP_PARENT)}
+.temp {run.temp:g}
 
 vsupply vdd 0 {run.vdd:g}
 vstartb startb 0 {run.vdd:g}
@@ -178,7 +183,7 @@ vtarget pg_target 0 {gate:.9g}
 vinput inp servo 0 ac 1
 binp servo inn v = v(pg_target) - v(pg)
 
-xamp vdd 0 inn inp pg startb ready hearef_amp
+{amplifier_instance("inn", "inp", "pg")}
 xsources vdd 0 pg pcas na nb ntop hearef_sources
 xcore na nb ntop {TAP_NODES} 0 hearef_core
 
@@ -189,6 +194,7 @@ def whole_deck(run: Settings) -> str:
     levels = [f"{trim.pin_level(trim.tap_to_code(READ_TAP), pin) * run.vdd:g}" for pin in range(4)]
     return f"""* Hearef output noise at tap{READ_TAP}, whole reference, corner {run.corner}
 {reference_includes(run)}
+.temp {run.temp:g}
 
 {reference_circuit(f"{run.vdd:g} ac 1", levels)}
 
@@ -206,28 +212,33 @@ def read_spectrum(run: Settings, name: str) -> Spectrum:
 
 # Bench
 
-def measure(run: Settings, solved: model.Model) -> dict[str, float]:
-    room = trim.ROOM_C
-    below, above, weight = neighbours(solved.temps, room)
+def operating_point(solved: model.Model, temp: float) -> dict[str, float]:
+    """The model's solution at any temperature of the sweep, linear between its two neighbours."""
+    below, above, weight = neighbours(solved.temps, temp)
 
     def between(first: float, second: float) -> float:
         return first + weight * (second - first)
 
     low, high = solved.solve(below), solved.solve(above)
     current = between(low.current, high.current)
-    k_b, k_out, gate = between(low.k_b, high.k_b), between(low.k_out, high.k_out), between(low.gate, high.gate)
-    v_eb1 = between(solved.core.v_eb1(low.current, solved._index(below)),
-                    solved.core.v_eb1(high.current, solved._index(above)))
-    vref_top = between(low.vref[-1], high.vref[-1])
+    return {"current": current, "k_b": between(low.k_b, high.k_b), "k_out": between(low.k_out, high.k_out),
+            "gate": between(low.gate, high.gate), "vref_top": between(low.vref[-1], high.vref[-1]),
+            "v_eb1": between(solved.core.v_eb1(low.current, solved._index(below)),
+                             solved.core.v_eb1(high.current, solved._index(above)))}
 
-    run_deck(run, "noise_core", core_deck(run, (current, k_b * current, k_out * current)))
-    run_deck(run, "noise_sources", sources_deck(run, gate, (v_eb1, v_eb1, vref_top + 0.01)))
+
+def measure(run: Settings, solved: model.Model) -> dict[str, float]:
+    point = operating_point(solved, run.temp)
+    current, v_eb1, gate = point["current"], point["v_eb1"], point["gate"]
+
+    run_deck(run, "noise_core", core_deck(run, (current, point["k_b"] * current, point["k_out"] * current)))
+    run_deck(run, "noise_sources", sources_deck(run, gate, (v_eb1, v_eb1, point["vref_top"] + 0.01)))
     run_deck(run, "noise_amplifier", amplifier_deck(run, v_eb1, gate))
     run_deck(run, "noise_whole", whole_deck(run))
 
     spectra = {name: read_spectrum(run, name) for name in SOURCES}
     whole = read_spectrum(run, "whole")
-    frequency, total, power = combine(gains_between(solved, room), spectra)
+    frequency, total, power = combine(gains_between(solved, run.temp), spectra)
     check_grid({"model": Spectrum(frequency, total), "whole": whole})
 
     lines = ["frequency_hz model_v_per_rthz transistor_v_per_rthz"]

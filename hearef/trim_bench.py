@@ -39,11 +39,14 @@ AGREEMENT_V = 1e-3
 OFFSET_SPREAD_V = 0.2e-3
 OFFSET_LIMIT_V = 20e-3
 TC_STEP_C = 5
-DECK_TIMEOUT_S = 300
 
 # Counting order of TRIM3..TRIM0, so code 0 is held from power-up and the
 # largest step (0111 to 1000, tap15 to tap0) is among the slots.
 SLOT_CODES = tuple(trim.bits_to_code(format(word, "04b")) for word in range(16))
+
+# ngspice's default tolerances leave steps of about 20 uV in a DC temperature sweep,
+# where the iteration count changes from one point to the next.
+DC_OPTIONS = ".options reltol=1e-6 vntol=1e-9"
 
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 
@@ -73,20 +76,30 @@ class Settings:
     netlist: Path
     vdd: float
     corner: str
+    temp: float
+
+
+def _number(environ: dict[str, str], name: str) -> float:
+    try:
+        return float(environ[name])
+    except ValueError:
+        raise BenchError(f"{name} is {environ[name]!r}, not a number") from None
 
 
 def settings(environ: dict[str, str], root: Path) -> Settings:
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not environ.get(name)]
+    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in needed if not environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; run this as a signoff command bench")
-    try:
-        vdd = float(environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is {environ['SIGNOFF_VDD']!r}, not a number") from None
+    vdd = _number(environ, "SIGNOFF_VDD")
     if not 1.0 < vdd < 6.0:
         raise BenchError(f"SIGNOFF_VDD is {vdd:g} V, outside 1 V to 6 V")
+    temp = _number(environ, "SIGNOFF_TEMP")
+    low, high = trim.TEMP_RANGE_C
+    if not low <= temp <= high:
+        raise BenchError(f"SIGNOFF_TEMP is {temp:g} C, outside {low:g} C to {high:g} C")
     found = Settings(root, Path(environ["SIGNOFF_DIR"]), Path(environ["SIGNOFF_HEADER"]),
-                     Path(environ["SIGNOFF_NETLIST"]), vdd, environ.get("SIGNOFF_CORNER", "?"))
+                     Path(environ["SIGNOFF_NETLIST"]), vdd, environ.get("SIGNOFF_CORNER", "?"), temp)
     for path in (found.header, found.netlist, *(root / name for name in (*PARENTS, NEXT_STAGE))):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
@@ -133,11 +146,21 @@ def control_block(*commands: str) -> str:
     return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", *commands, ".endc", ".end", ""])
 
 
+# Every deck of the project's Python places hearef and hearef_amp through these two lines.
+
+def reference_instance() -> str:
+    return "xdut vdd 0 vref trim0 trim1 trim2 trim3 hearef"
+
+
+def amplifier_instance(inn: str, inp: str, out: str) -> str:
+    return f"xamp vdd 0 {inn} {inp} {out} startb ready hearef_amp"
+
+
 def reference_circuit(supply: str, pins: list[str]) -> str:
     lines = [f"vsupply supply 0 {supply}", "rsupply supply vdd_sense 1", "vmeter vdd_sense vdd 0"]
     for pin, source in enumerate(pins):
         lines += [f"vtrim{pin} trim{pin}_drive 0 {source}", f"rtrim{pin} trim{pin}_drive trim{pin} 1k"]
-    lines += ["xdut vdd 0 vref trim0 trim1 trim2 trim3 hearef", "xnext vref supply 0 hearef_next_stage"]
+    lines += [reference_instance(), "xnext vref supply 0 hearef_next_stage"]
     return "\n".join(lines)
 
 
@@ -161,6 +184,7 @@ def tc_deck(run: Settings, code: int) -> str:
     return f"""* Hearef VREF over temperature at code {code} ({trim.code_to_bits(code)}), corner {run.corner}
 {reference_includes(run)}
 .temp {SEARCH_TEMP_C:g}
+{DC_OPTIONS}
 
 {reference_circuit(f"{run.vdd:g}", levels)}
 
@@ -184,13 +208,14 @@ def run_deck(run: Settings, name: str, deck: str) -> str:
     if not environment.get("SPICE_USERINIT_DIR"):
         (run.folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
         environment["SPICE_USERINIT_DIR"] = str(run.folder)
+
+    # No limit in seconds: a deck's run time follows the machine's load, and signoff's own
+    # bench time-out bounds the whole run.
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=run.folder, env=environment, capture_output=True,
-                              text=True, timeout=DECK_TIMEOUT_S)
+                              text=True)
     except FileNotFoundError:
         raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"the {name} deck ran past {DECK_TIMEOUT_S} s") from None
     text = done.stdout + done.stderr
     (run.folder / f"{name}.log").write_text(text)
     problems = log_problems(text)
@@ -253,13 +278,18 @@ def search_readings(table: dict[str, np.ndarray], schedule: list[Slot]) -> dict[
     return readings
 
 
+def input_error(na, nb):
+    """The amplifier's input error Vos, na - nb at balance, as the model and the trim bench both print it."""
+    return na - nb
+
+
 def search_offset(table: dict[str, np.ndarray], schedule: list[Slot]) -> float:
-    """Amplifier input error V(na) - V(nb) in volts, the mean of every slot's reading.
+    """Amplifier input error in volts, the mean of every slot's reading.
 
     The trim code sits after the loop, so every slot must read the same error.
     """
     time = column(table, "time", "search")
-    error = column(table, "v(xdut.na)", "search") - column(table, "v(xdut.nb)", "search")
+    error = input_error(column(table, "v(xdut.na)", "search"), column(table, "v(xdut.nb)", "search"))
     readings = np.array([np.interp(slot.read, time, error) for slot in schedule])
     if readings.max() - readings.min() > OFFSET_SPREAD_V:
         raise BenchError(f"the amplifier input error moves {(readings.max() - readings.min()) * 1e3:.3g} mV "

@@ -1,9 +1,10 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from hearef import model, model_bench, noise, trim
+from hearef import model, model_bench, noise, trim, trim_bench
 from hearef.model import ModelError
 from hearef.trim_bench import BenchError
 
@@ -41,7 +42,7 @@ def flat_amplifier(temps=TEMPS, offset=0.0):
 
 def expected_vref(temp, tap=8, k_b=1.0, k_out=1.0, offset=0.0, r2_scale=1.0):
     phi = model.thermal_voltage(temp)
-    current = (phi * math.log(8 / k_b) + offset) / (k_b * R1_OHM)
+    current = (phi * math.log(8 / k_b) - offset) / (k_b * R1_OHM)
     output = k_out * current
     return phi * math.log(output / SATURATION_A) + output * (R2_BASE_UNITS + tap) * UNIT_OHM * r2_scale
 
@@ -76,8 +77,9 @@ def test_r2_over_r1_doubled_shows():
 
 
 def test_offset_sign_swapped_shows():
-    raised = model.Model(ideal_core(), ideal_sources(), flat_amplifier(offset=2e-3)).solve(27.0).vref[8]
-    lowered = model.Model(ideal_core(), ideal_sources(), flat_amplifier(offset=-2e-3)).solve(27.0).vref[8]
+    # Vos is na - nb, so a positive offset takes the PTAT voltage off R1 and lowers VREF.
+    raised = model.Model(ideal_core(), ideal_sources(), flat_amplifier(offset=-2e-3)).solve(27.0).vref[8]
+    lowered = model.Model(ideal_core(), ideal_sources(), flat_amplifier(offset=2e-3)).solve(27.0).vref[8]
     gain = (R2_BASE_UNITS + 8) * UNIT_OHM / R1_OHM
     assert raised - lowered == pytest.approx(4e-3 * gain, rel=0.1)
     assert raised - lowered > 30e-3
@@ -120,15 +122,22 @@ def test_sources_that_do_not_rise_with_drive_fail():
 
 # Trim search and comparison
 
-def test_trim_search_of_the_model():
+# R2 scaled 5% up puts code 2 at 1.2345 V, with codes 1 and 3 about 4 mV either side; 9% up puts
+# code -3 at 1.2343 V. The ideal PNP has no bandgap, so VREF rises with temperature at every code
+# and the box is set by the two ends.
+@pytest.mark.parametrize("r2_scale, code", [(1.05, 2), (1.09, -3)])
+def test_trim_search_of_the_model(r2_scale, code):
     temps = np.arange(-40.0, 126.0, 5.0)
-    solved = model.Model(ideal_core(temps), ideal_sources(temps), flat_amplifier(temps))
-    points = solved.sweep()
-    result = model.trimmed(points)
-    readings = [(code, model.at_temperature(points, code, 27.0)) for code in trim.CODES]
-    assert result.code == trim.choose_code(readings)
-    assert result.vref_untrimmed == pytest.approx(expected_vref(27.0), abs=2e-5)
-    assert result.tc_ppm == pytest.approx(trim.box_tc_ppm(model.vref_at_code(points, result.code)), rel=1e-9)
+    solved = model.Model(ideal_core(temps, r2_scale=r2_scale), ideal_sources(temps), flat_amplifier(temps))
+    result = model.trimmed(solved.sweep())
+    assert result.code == code
+
+    tap = trim.code_to_tap(code)
+    room = expected_vref(27.0, tap, r2_scale=r2_scale)
+    assert result.vref_trimmed == pytest.approx(room, abs=2e-5)
+    assert result.vref_untrimmed == pytest.approx(expected_vref(27.0, r2_scale=r2_scale), abs=2e-5)
+    box = expected_vref(125.0, tap, r2_scale=r2_scale) - expected_vref(-40.0, tap, r2_scale=r2_scale)
+    assert result.tc_ppm == pytest.approx(box / (room * 165) * 1e6, rel=1e-3)
 
 
 def test_largest_difference_needs_the_same_temperatures():
@@ -142,6 +151,14 @@ def test_largest_difference_needs_the_same_temperatures():
 def write_table(path, names, rows):
     lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
+
+
+AMPLIFIER_COLUMNS = ["v(temp_probe)", "v(inn)", "v(inp)", "v(pg)", "v(pg_target)"]
+
+
+def write_amplifier(path, temps, error, gate, common_mode=0.7):
+    """An amplifier table with na - nb = error at every temperature."""
+    write_table(path, AMPLIFIER_COLUMNS, [[temp, common_mode + error, common_mode, gate, gate] for temp in temps])
 
 
 def write_blocks(folder, offset=0.0):
@@ -164,8 +181,7 @@ def write_blocks(folder, offset=0.0):
 
     for number, gate in enumerate((1.8, 1.85, 1.9)):
         error = offset + (gate - 1.85) / 1e5
-        write_table(folder / f"amplifier_{number}.txt", ["v(temp_probe)", "input_error", "v(pg)", "v(pg_target)"],
-                    [[temp, error, gate, gate + error] for temp in temps])
+        write_amplifier(folder / f"amplifier_{number}.txt", temps, error, gate)
     return temps
 
 
@@ -206,12 +222,39 @@ def test_block_run_at_other_temperatures_fails(tmp_path):
         read_blocks(tmp_path, temps + 1)
 
 
-def test_amplifier_out_of_its_linear_range_fails(tmp_path):
+@pytest.mark.parametrize("error", [0.35, -0.35])
+def test_amplifier_out_of_its_linear_range_fails(tmp_path, error):
     temps = write_blocks(tmp_path)
-    write_table(tmp_path / "amplifier_2.txt", ["v(temp_probe)", "input_error", "v(pg)", "v(pg_target)"],
-                [[temp, 0.35 if temp > 100 else 1e-6, 1.9, 1.9] for temp in temps])
+    rows = [[temp, 0.7 + (error if temp > 100 else 1e-6), 0.7, 1.9, 1.9] for temp in temps]
+    write_table(tmp_path / "amplifier_2.txt", AMPLIFIER_COLUMNS, rows)
     with pytest.raises(BenchError, match="mV at its input"):
         read_blocks(tmp_path, temps)
+
+
+# The model's vos_mv and the trim bench's offset_mv both read na - nb.
+
+@pytest.mark.parametrize("na_above_nb", [0.4e-3, -0.4e-3])
+def test_input_error_has_one_sign_in_both_benches(tmp_path, na_above_nb):
+    temps = write_blocks(tmp_path)
+    for number, gate in enumerate((1.8, 1.85, 1.9)):
+        write_amplifier(tmp_path / f"amplifier_{number}.txt", temps, na_above_nb, gate)
+    point = read_blocks(tmp_path, temps).solve(25.0)
+    assert point.vos == pytest.approx(na_above_nb, abs=1e-12)
+
+    schedule = trim_bench.slots()
+    time = np.linspace(0, schedule[-1].read + trim_bench.READ_MARGIN_S, 2001)
+    table = {"time": time, "v(xdut.na)": np.full_like(time, 0.7 + na_above_nb), "v(xdut.nb)": np.full_like(time, 0.7)}
+    assert trim_bench.search_offset(table, schedule) == pytest.approx(na_above_nb, abs=1e-12)
+
+
+def test_model_holds_na_minus_nb_at_its_offset():
+    solved = model.Model(ideal_core(), ideal_sources(k_b=1.01), flat_amplifier(offset=1.5e-3))
+    point = solved.solve(27.0)
+    core, index = solved.core, 1
+    branch_b = point.k_b * point.current
+    na = core.v_eb1(point.current, index)
+    nb = branch_b * core.r1_at(branch_b, index) + core.v_eb2(branch_b, index)
+    assert na - nb == pytest.approx(1.5e-3, abs=1e-9)
 
 
 # Named changes
@@ -280,8 +323,49 @@ def test_noise_gains_of_ideal_blocks():
     ratio = (R2_BASE_UNITS + 8) * UNIT_OHM / R1_OHM
     assert gain["v_r2"] == pytest.approx(1.0, rel=1e-6)
     assert gain["v_q3"] == pytest.approx(1.0, rel=1e-6)
-    assert gain["v_os"] == pytest.approx(-gain["v_r1"], rel=1e-6)
-    assert gain["v_os"] == pytest.approx(ratio + 1 / math.log(8), rel=0.01)
+    assert gain["v_os"] == pytest.approx(gain["v_r1"], rel=1e-6)
+    assert gain["v_os"] == pytest.approx(-(ratio + 1 / math.log(8)), rel=0.01)
+
+
+@pytest.mark.parametrize("temp, corner", [(-40.0, "ss_cold"), (125.0, "ff_hot"), (27.0, "tt")])
+def test_noise_decks_run_at_the_corner_temperature(tmp_path, temp, corner):
+    run = trim_bench.Settings(tmp_path, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3.3, corner, temp)
+    decks = [noise.core_deck(run, (3e-6, 3e-6, 3e-6)), noise.sources_deck(run, 1.5, (0.7, 0.7, 1.3)),
+             noise.amplifier_deck(run, 0.7, 1.5), noise.whole_deck(run)]
+    for deck in decks:
+        assert re.findall(r"(?m)^\.temp\s+(\S+)\s*$", deck) == [f"{temp:g}"]
+
+
+def test_noise_operating_point_follows_the_temperature():
+    temps = np.array([-40.0, 25.0, 30.0, 125.0])
+    solved = model.Model(ideal_core(temps), ideal_sources(temps), flat_amplifier(temps))
+    for temp in (-40.0, 27.0, 125.0):
+        point = noise.operating_point(solved, temp)
+        assert point["current"] == pytest.approx(model.thermal_voltage(temp) * math.log(8) / R1_OHM, rel=1e-9)
+    with pytest.raises(ModelError, match="outside"):
+        noise.operating_point(solved, 130.0)
+
+
+def test_noise_bench_takes_gains_at_the_noise_temperature(tmp_path, monkeypatch):
+    temps = np.array([-40.0, 25.0, 30.0, 125.0])
+    solved = model.Model(ideal_core(temps), ideal_sources(temps), flat_amplifier(temps))
+    run = trim_bench.Settings(tmp_path, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 2.7, "ss_cold", -40.0)
+    decks, gain_temps = {}, []
+    frequency = np.logspace(1, 5, 81)
+
+    def gains_at(solved_model, temp):
+        gain_temps.append(temp)
+        return {name: 1.0 for name in noise.SOURCES}
+
+    monkeypatch.setattr(noise, "run_deck", lambda run, name, deck: decks.setdefault(name, deck))
+    monkeypatch.setattr(noise, "read_spectrum", lambda run, name: noise.Spectrum(frequency, np.full(81, 1e-9)))
+    monkeypatch.setattr(noise, "gains_between", gains_at)
+    noise.measure(run, solved)
+
+    assert gain_temps == [-40.0]
+    current = float(re.search(r"(?m)^ia 0 na dc (\S+)", decks["noise_core"])[1])
+    assert current == pytest.approx(model.thermal_voltage(-40.0) * math.log(8) / R1_OHM, rel=1e-5)
+    assert all(re.search(r"(?m)^\.temp -40$", deck) for deck in decks.values())
 
 
 def test_xti_step_of_q1_moves_veb1_by_its_formula():

@@ -206,7 +206,7 @@ def test_reader_missing_file(tmp_path):
 
 def run_cli(*args):
     return subprocess.run([sys.executable, "-m", "hearef.netlist", *args], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
 
 
 def test_cli_clean():

@@ -1,5 +1,7 @@
 import csv
 import math
+import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -362,6 +364,59 @@ def test_log_problems():
 def test_settings_need_signoff(tmp_path):
     with pytest.raises(BenchError, match="SIGNOFF_DIR"):
         trim_bench.settings({}, tmp_path)
-    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "3.3V"}
-    with pytest.raises(BenchError, match="not a number"):
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "3.3V",
+               "SIGNOFF_TEMP": "27"}
+    with pytest.raises(BenchError, match="SIGNOFF_VDD .* not a number"):
         trim_bench.settings(environ, tmp_path)
+    with pytest.raises(BenchError, match="SIGNOFF_TEMP not set"):
+        trim_bench.settings({**environ, "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": ""}, tmp_path)
+    with pytest.raises(BenchError, match="SIGNOFF_TEMP .* not a number"):
+        trim_bench.settings({**environ, "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "hot"}, tmp_path)
+    with pytest.raises(BenchError, match="SIGNOFF_TEMP is 150 C"):
+        trim_bench.settings({**environ, "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "150"}, tmp_path)
+
+
+# Running a deck
+
+DECKS = Path(__file__).resolve().parent / "cases" / "decks"
+
+
+def deck_run(folder):
+    return trim_bench.Settings(folder, folder, folder / "header.spice", folder / "cells.spice", 3.3, "tt", 27.0)
+
+
+def test_deck_known_answer(tmp_path):
+    text = trim_bench.run_deck(deck_run(tmp_path), "divider", (DECKS / "divider.sp").read_text())
+    assert trim_bench.analysis_temperatures(text)
+    assert trim.read_table(tmp_path / "divider.txt")["v(mid)"][0] == pytest.approx(2.475, abs=1e-9)
+
+
+def test_failing_deck_fails_loudly(tmp_path):
+    with pytest.raises(BenchError, match="hearef_missing"):
+        trim_bench.run_deck(deck_run(tmp_path), "unknown", (DECKS / "unknown_subcircuit.sp").read_text())
+    assert (tmp_path / "unknown.log").is_file()
+
+
+@pytest.mark.parametrize("stand_in, message", [("silent_crash", "exited with 3"), ("no_analysis", "ran no analysis")])
+def test_ngspice_that_runs_nothing_fails(tmp_path, monkeypatch, stand_in, message):
+    monkeypatch.setenv("PATH", f"{DECKS / stand_in}:{os.environ['PATH']}")
+    with pytest.raises(BenchError, match=message):
+        trim_bench.run_deck(deck_run(tmp_path), "divider", (DECKS / "divider.sp").read_text())
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "nowhere"))
+    with pytest.raises(BenchError, match="not installed"):
+        trim_bench.run_deck(deck_run(tmp_path), "divider", (DECKS / "divider.sp").read_text())
+
+
+def test_deck_has_no_limit_in_seconds(tmp_path, monkeypatch):
+    calls = []
+
+    def recorded(command, **options):
+        calls.append(options)
+        return subprocess.CompletedProcess(command, 0, "Doing analysis at TEMP = 27.000000\n", "")
+
+    monkeypatch.setattr(trim_bench.subprocess, "run", recorded)
+    trim_bench.run_deck(deck_run(tmp_path), "divider", (DECKS / "divider.sp").read_text())
+    assert len(calls) == 1 and "timeout" not in calls[0]
