@@ -5,17 +5,27 @@ SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
 
 PYTHON ?= python3
+export PYTHON
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS := build/records
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all test unit signoff layout core_png datasheet resistors netlist records veb noise supply_step trim_tree trim_step supply_dip_fast crossings clean
+.PHONY: all setup test unit signoff layout core_png datasheet resistors netlist records veb noise supply_step trim_tree trim_step supply_dip_fast crossings clean
 
-all: cells/hearef_resistors.spice
+all: setup layout cells/hearef_resistors.spice
 	@mkdir -p build
 	signoff sim signoff/hearef.toml power_on --corner tt --out build/power_on | tee build/power_on.log
 	@grep -E "^power_on tt:" build/power_on.log | tr ',' '\n' | grep -E "vref_v|current_ua|settle_us"
+
+# Missing tools and Python packages installed, the kit and signoff checked. Every target
+# that simulates or tests comes through here, so a fresh clone needs nothing else.
+setup:
+	.ci/setup
+	@test -f $(MAGICRC) || { echo "PDK_ROOT ($(PDK_ROOT)) does not hold sky130A with its Magic set-up" >&2; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed; Hearef is signed off only by signoff" >&2; exit 1; }
 
 cells/hearef_resistors.spice: cells/make_resistors.py
 	$(PYTHON) cells/make_resistors.py
@@ -25,7 +35,7 @@ resistors:
 
 test: unit layout signoff
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # Picture of the drawn core for the docs, from the built layout
@@ -47,7 +57,7 @@ datasheet: layout
 # Drawn leaves, one Magic script each
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl | setup
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "$< wrote no $@ (see build/layout/$*.log)" >&2; exit 1; }
@@ -56,20 +66,20 @@ netlist:
 	$(PYTHON) -m hearef.netlist cells
 
 # Every configuration, whole; a FAIL stops make.
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config; done
 
 # Recorded runs outside CI, one corner each unless named
 records: veb noise trim_tree trim_step supply_dip_fast supply_step
 
-veb noise supply_step trim_tree trim_step:
+veb noise supply_step trim_tree trim_step: layout
 	@mkdir -p $(RECORDS)
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/hearef.toml $@ --corner $$corner --out build/sim_$@_$$corner; \
 	done | tee $(RECORDS)/$@.log
 
 # The supply dips with 1 us edges
-supply_dip_fast:
+supply_dip_fast: layout
 	@mkdir -p $(RECORDS)
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/hearef.toml supply_dip --corner $$corner --at vdd=3.3 --at edge=1u --out build/sim_$@_$$corner; \

@@ -79,9 +79,12 @@ The recorded runs outside CI, with `signoff sim` at tt, ss_cold and ff_hot on th
 
 ## Use
 
+`make` and `make test` set up a fresh machine themselves. Their first step, `make setup`, runs .ci/setup, which installs whichever of make, ngspice, magic, netgen-lvs and klayout is missing with apt-get (as root, or through sudo), and whichever of NumPy, Matplotlib and pytest the Python in use lacks with pip. It then checks that PDK_ROOT (by default /opt/pdk) holds sky130A and that signoff is installed, and the layouts are built before any simulation. On a machine without make, run `.ci/setup` once by hand. CI runs .ci/run, which calls `make test`.
+
 ```
-make          # power_on at the typical corner: VREF, supply current and settling time
-make test     # pytest, the drawn layouts, then signoff run on every configuration in signoff/
+make          # set-up and layouts, then power_on at the typical corner: VREF, supply current and settling time
+make test     # set-up, pytest, the drawn layouts, then signoff run on every configuration in signoff/
+make unit     # set-up and pytest only
 make layout   # build/layout/*.gds from the Magic scripts in layout/
 make crossings  # every block's shortest bench at the five crossings
 make datasheet  # a whole signoff run, then the plots of doc/plots/ and the picture of the core from it
@@ -91,7 +94,9 @@ make datasheet  # a whole signoff run, then the plots of doc/plots/ and the pict
 
 ## Tools
 
-Hearef needs `signoff`, the project's sign-off command, which runs every bench at every corner, checks the drawn layouts and holds each figure to the specification. Only SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in signoff/pending, which CI prints. It also needs ngspice 45, the sky130A kit under PDK_ROOT, Magic, netgen and KLayout, GNU make and Python 3.11 with NumPy, Matplotlib and pytest. The picture of the layout uses KLayout's Python module. signoff's table labels every figure of signoff/hearef.toml 'schematic', the model's included; its notes list the leaves that are schematics, and the three drawn leaves are simulated extracted.
+Hearef needs `signoff`, the project's sign-off command, which runs every bench at every corner, checks the drawn layouts and holds each figure to the specification. Only SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in signoff/pending, which CI prints. It also needs ngspice 45, the sky130A kit under PDK_ROOT, Magic, netgen and KLayout, GNU make and Python 3.11 with NumPy, Matplotlib and pytest. The set-up installs the tools and Python packages but neither signoff nor the kit, and the distribution's ngspice package can be older than 45. The picture of the layout uses KLayout's Python module. signoff's table labels every figure of signoff/hearef.toml 'schematic', the model's included; its notes list the leaves that are schematics, and the three drawn leaves are simulated extracted.
+
+The benches set no limit in seconds. Loops and searches are bounded by count, and signoff's own bench time-out bounds a run, so a slow or busy machine gives the same verdict as a fast one.
 
 ## What is open
 
