@@ -146,7 +146,7 @@ def control_block(*commands: str) -> str:
     return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", *commands, ".endc", ".end", ""])
 
 
-# Every deck of the project's Python places hearef and hearef_amp through these two lines.
+# The Python decks place hearef and hearef_amp only here, so a change of their ports is one line each.
 
 def reference_instance() -> str:
     return "xdut vdd 0 vref trim0 trim1 trim2 trim3 hearef"
