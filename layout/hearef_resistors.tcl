@@ -9,8 +9,7 @@ set r1_rows {{3 11} {3 11 19 27} {7 23} {3 11 19 27} {19 27}}
 set row_slots 31
 
 # Geometry in um
-# The unit pitch keeps the kit's 0.48 um spacing of res_high_po arrays. Rows are 1.6 um apart
-# at the pads, which leaves room for the R2 jumpers that step around R1 units.
+# The unit pitch keeps the kit's 0.48 um spacing of res_high_po arrays.
 set unit_half_width 0.705
 set unit_half_length 3.58
 set pitch 1.89
@@ -23,7 +22,20 @@ set half_pitch [expr {$pitch / 2}]
 set pad_half 0.655
 set pad_inner 1.445
 set pad_outer 3.55
-set pad_centre 2.5
+
+# Via1 arrays and metal2 bands, as distances from the row's centre line
+# R2's arrays sit on the inner half of each pad and R1's on the outer half, so R2's jumpers and R1's
+# runs pass over each other's pads in separate bands. R1's band reaches into the gap between rows,
+# because its runs are the long ones.
+set enclosure 0.085
+set array_half 0.45
+set array_height 0.8
+set r2_array 1.53
+set r1_array 2.665
+set r2_band [list [expr {$r2_array - $enclosure}] [expr {$r2_array + $array_height + $enclosure}]]
+set r1_band [list [expr {$r1_array - $enclosure}] [expr {$pad_outer + 0.5}]]
+set reach [expr {$array_half + $enclosure}]
+set column_half 0.4
 
 # Ports in the schematic's order
 set ports [list nb nq2 ntop]
@@ -52,25 +64,20 @@ proc cut {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc track {x1 x2 y} {
-    rect m2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+# Rectangle at distances d1 to d2 from a row's centre line, on its top (T) or bottom (B) side
+proc span {layer x1 x2 row side d1 d2} {
+    set y [row_y $row]
+    set sign [expr {$side eq "T" ? 1 : -1}]
+    rect $layer $x1 [expr {$y + $sign * $d1}] $x2 [expr {$y + $sign * $d2}]
 }
 
-proc strip {x y1 y2} {
-    rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
-}
-
-# Metal3 from a via to the cell edge, labelled there as a port
-proc lead {name x y edge} {
+# Metal from (x, y) to the cell edge, labelled there as a port
+proc lead {name layer x y half edge} {
     global ports
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2 * ($edge > $y ? 1 : -1)}] [expr {$x + 0.2}] $edge
-    area [expr {$x - 0.2}] [expr {$edge > $y ? $edge - 0.4 : $edge + 0.4}] [expr {$x + 0.2}] $edge
-    label $name c m3
+    rect $layer [expr {$x - $half}] $y [expr {$x + $half}] $edge
+    area [expr {$x - $half}] [expr {$edge > $y ? $edge - 0.4 : $edge + 0.4}] [expr {$x + $half}] $edge
+    label $name c $layer
     port make [expr {[lsearch -exact $ports $name] + 1}]
-}
-
-proc via2 {x y} {
-    cut m3c $x $y 0.28
 }
 
 proc slot_x {slot} {
@@ -83,22 +90,8 @@ proc row_y {row} {
     expr {$ring_width + $ring_gap + $unit_half_length + $row * $row_pitch}
 }
 
-proc pad_y {row side} {
-    global pad_centre
-    expr {[row_y $row] + ($side eq "T" ? $pad_centre : -$pad_centre)}
-}
-
 proc flip {side} {
     expr {$side eq "T" ? "B" : "T"}
-}
-
-# Port taken up from metal1 through a via pair
-proc riser {name x y step edge} {
-    set upper [expr {$y + $step}]
-    cut m2c $x $y 0.26
-    rect m2 [expr {$x - 0.2}] [expr {min($y, $upper) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $upper) + 0.2}]
-    via2 $x $upper
-    lead $name $x $upper $edge
 }
 
 # Unit counts against the schematic
@@ -119,6 +112,11 @@ foreach slots $r1_rows {
         if {$slot < 1 || $slot > $row_slots - 2} {
             error "R1 slot $slot sits at a row end, where the R2 string turns"
         }
+    }
+}
+foreach slots $r1_rows {
+    if {[llength $slots] % 2} {
+        error "every row needs an even number of R1 units, so that the R1 string leaves each row on its top side"
     }
 }
 foreach slot [lindex $r1_rows end] {
@@ -194,47 +192,98 @@ for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
     }
 }
 
-# R2 jumpers on metal1 and the tap risers
-set entry T
+# Pad terminals
+# Every unit, R1's and R2's, joins its string through the same via1 array on each pad, so the
+# contacts that carry the current are in the ratio. The strings differ only in the metal2 between arrays.
+proc terminal {row slot side string} {
+    global array_half array_height r2_array r1_array
+    set start [expr {$string eq "r2" ? $r2_array : $r1_array}]
+    set x [slot_x $slot]
+    span m2c [expr {$x - $array_half}] [expr {$x + $array_half}] $row $side $start [expr {$start + $array_height}]
+}
+
+# Metal2 along one band of a row side, from pad x1 to pad or column x2
+proc band {string row side x1 x2} {
+    global r2_band r1_band reach
+    lassign [set ${string}_band] near far
+    span m2 [expr {min($x1, $x2) - $reach}] [expr {max($x1, $x2) + $reach}] $row $side $near $far
+}
+
+# Via2 array and metal3 over it, inside R1's band
+proc column_via {row side x} {
+    global r1_band column_half enclosure
+    lassign $r1_band near far
+    span m3c [expr {$x - $column_half}] [expr {$x + $column_half}] $row $side \
+        [expr {$near + $enclosure}] [expr {$far - $enclosure}]
+    span m3 [expr {$x - $column_half - $enclosure}] [expr {$x + $column_half + $enclosure}] $row $side $near $far
+}
+
+# R2 string order, snaking down from the top row
+set chain {}
+for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
+    set slots {}
+    for {set slot 0} {$slot < $row_slots} {incr slot} {
+        if {$slot ni [lindex $r1_rows $row]} {
+            lappend slots $slot
+        }
+    }
+    if {($rows - 1 - $row) % 2} {
+        set slots [lreverse $slots]
+    }
+    foreach slot $slots {
+        lappend chain [list $row $slot]
+    }
+}
+
+# R2 arrays, jumpers and tap leads
+foreach unit $chain {
+    lassign $unit row slot
+    terminal $row $slot T r2
+    terminal $row $slot B r2
+}
+
+# ntop steps up beside the first unit, off its array
 lassign [lindex $chain 0] row slot
-riser ntop [slot_x $slot] [pad_y $row T] 0.6 $height
+set x [slot_x $slot]
+set ntop_x [expr {$x - $half_pitch}]
+band r2 $row T $x $ntop_x
+span m3c [expr {$ntop_x - 0.2}] [expr {$ntop_x + 0.2}] $row T $r2_array [expr {$r2_array + $array_height}]
+lead ntop m3 $ntop_x [expr {[row_y $row] + [lindex $r2_band 0]}] [expr {0.2 + $enclosure}] $height
+
+set entry T
 for {set k 0} {$k < [llength $chain] - 1} {incr k} {
     lassign [lindex $chain $k] row slot
     lassign [lindex $chain [expr {$k + 1}]] next_row next_slot
     set exit [flip $entry]
     set x [slot_x $slot]
     set next_x [slot_x $next_slot]
-    set y [row_y $row]
-    set sign [expr {$exit eq "T" ? 1 : -1}]
-    set inner [expr {$y + $sign * $pad_inner}]
-    set outer [expr {$y + $sign * $pad_outer}]
     if {$next_row != $row} {
         # Row turn, straight down between facing pads
-        rect m1 [expr {$x - $pad_half}] [expr {$y - 3.0}] [expr {$x + $pad_half}] [expr {[row_y $next_row] + 3.0}]
+        set near [lindex $r2_band 0]
+        rect m2 [expr {$x - $reach}] [expr {[row_y $row] - $near}] [expr {$x + $reach}] [expr {[row_y $next_row] + $near}]
         set entry T
         continue
     }
-    if {abs($next_slot - $slot) == 1} {
-        rect m1 [expr {min($x, $next_x) - $pad_half}] $inner [expr {max($x, $next_x) + $pad_half}] $outer
-    } else {
-        # Around the R1 unit between, outside its pad
-        set bar [expr {$outer + $sign * 0.3}]
-        set far [expr {$outer + $sign * 0.6}]
-        foreach stub_x [list $x $next_x] {
-            rect m1 [expr {$stub_x - 0.25}] [expr {$y + $sign * 3.0}] [expr {$stub_x + 0.25}] $far
-        }
-        rect m1 [expr {min($x, $next_x) - 0.25}] $bar [expr {max($x, $next_x) + 0.25}] $far
-    }
+    band r2 $row $exit $x $next_x
     if {$k < $TAPS} {
         set tap [expr {$TAPS - 1 - $k}]
-        riser tap$tap [expr {($x + $next_x) / 2}] [pad_y $row $exit] 0.6 $height
+        set tap_x [expr {($x + $next_x) / 2}]
+        set tap_y [expr {[row_y $row] + ($exit eq "T" ? 1 : -1) * ($r2_array + $array_height / 2)}]
+        cut m3c $tap_x $tap_y 0.28
+        lead tap$tap m3 $tap_x [expr {$tap_y - 0.2}] 0.2 $height
     }
     set entry $exit
 }
+
+# nq3 leaves on metal2 below the last unit, where no R1 band runs
 lassign [lindex $chain end] row slot
-riser nq3 [slot_x $slot] [pad_y $row [flip $entry]] -0.6 0
+set x [slot_x $slot]
+band r2 $row [flip $entry] $x $x
+lead nq3 m2 $x [expr {[row_y $row] - [lindex $r2_band 0]}] $reach 0
 
 # R1 order, snaking down from the top row
+# Each row holds an even number of R1 units, so every row is entered and left on its top side and the
+# string steps down on metal3 beside its last unit.
 set r1_chain {}
 for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
     set slots [lsort -integer [lindex $r1_rows $row]]
@@ -243,51 +292,52 @@ for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
     }
     foreach slot $slots {
         lappend r1_chain [list $row $slot]
-        foreach side {T B} {
-            cut m2c [slot_x $slot] [pad_y $row $side] 0.26
-        }
+        terminal $row $slot T r1
+        terminal $row $slot B r1
     }
 }
 
-# R1 runs on metal2 along the pads, metal3 down across rows
+# R1 runs on metal2 in the outer band, metal3 down across rows
+proc r1_y {row} {
+    global r1_band
+    expr {[row_y $row] + ([lindex $r1_band 0] + [lindex $r1_band 1]) / 2}
+}
+
 lassign [lindex $r1_chain 0] row slot
 set x [slot_x $slot]
 set column [expr {$x - $half_pitch}]
-set y [pad_y $row B]
-track $x $column $y
-via2 $column $y
-lead nb $column $y $height
+band r1 $row T $x $column
+column_via $row T $column
+lead nb m3 $column [r1_y $row] [expr {$column_half + $enclosure}] $height
 
-set entry B
+set entry T
 for {set j 0} {$j < [llength $r1_chain] - 1} {incr j} {
     lassign [lindex $r1_chain $j] row slot
     lassign [lindex $r1_chain [expr {$j + 1}]] next_row next_slot
     set exit [flip $entry]
     set x [slot_x $slot]
     set next_x [slot_x $next_slot]
-    set y [pad_y $row $exit]
     if {$next_row == $row} {
-        track $x $next_x $y
+        band r1 $row $exit $x $next_x
         set entry $exit
         continue
     }
-    set entry T
-    set next_y [pad_y $next_row $entry]
     set column [expr {$x + ($next_slot < $slot ? -$half_pitch : $half_pitch)}]
-    track $x $column $y
-    via2 $column $y
-    strip $column $y $next_y
-    via2 $column $next_y
-    track $column $next_x $next_y
+    band r1 $row $exit $x $column
+    column_via $row $exit $column
+    rect m3 [expr {$column - $column_half - $enclosure}] [r1_y $next_row] \
+        [expr {$column + $column_half + $enclosure}] [r1_y $row]
+    column_via $next_row T $column
+    band r1 $next_row T $column $next_x
+    set entry T
 }
 
 lassign [lindex $r1_chain end] row slot
 set x [slot_x $slot]
 set column [expr {$x + $half_pitch}]
-set y [pad_y $row [flip $entry]]
-track $x $column $y
-via2 $column $y
-lead nq2 $column $y 0
+band r1 $row T $x $column
+column_via $row T $column
+lead nq2 m3 $column [r1_y $row] [expr {$column_half + $enclosure}] 0
 
 file mkdir build/layout
 gds write build/layout/hearef_resistors.gds
