@@ -27,7 +27,10 @@ xmcb out1 ncas fb 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4
 * Unity-gain loop from out1 back to inp
 * out1 falls as inp rises, so this closes a negative loop whose gain is the first stage's. At balance
 * out1 sits within offset / gain of mir, well under a microvolt of input error.
-eloop inp inn out1 mir 1
+* A DC operating point balances the loop whichever way the pair is wired, so the gain's sign is read
+* from a small-signal step through vprobe.
+eloop loop inn out1 mir 1
+vprobe inp loop dc 0 ac 1
 
 xdut vdd 0 inn inp tail fa fb nbias mir out1 hearef_amp_pair
 
@@ -49,5 +52,17 @@ end
 echo "tail_v = $&tail_v"
 echo "fa_v = $&fa_v"
 echo "mir_v = $&mir_v"
+
+* Gain from inp - inn to out1 - mir at 1 Hz, inverting by design
+ac lin 1 1 1
+let gain = (v(out1) - v(mir)) / (v(inp) - v(inn))
+let gain_real = real(gain)
+let gain_db = db(gain)
+if gain_real < 0
+  echo "gain_sign = 1"
+else
+  echo "gain_sign = -1"
+end
+echo "gain_db = $&gain_db"
 .endc
 .end

@@ -11,11 +11,12 @@ set bar_gap 0.265
 set bar_height 0.6
 set pair_pitch 11.2
 set load_pitch 21.2
-set mirror_pitch 17.2
+set mirror_pitch 21.2
 set mirror_track 3.0
 set drain_offset 5.0
 set trunk_offset 12.0
 set stack_offset 5.0
+set middle_offset 8.0
 
 # Magic's internal grid is 5 nm
 proc grid {value} {
@@ -112,8 +113,8 @@ proc unit {name device w l strip_inner strip_outer} {
         $strip_inner $strip_outer]
 }
 set pair_unit [unit pair sky130_fd_pr__pfet_g5v0d10v5 20 10 0.205 0.435]
-set sink_unit [unit sink sky130_fd_pr__nfet_g5v0d10v5 5 20 0.16 0.39]
-set mirror_unit [unit mirror sky130_fd_pr__pfet_g5v0d10v5 10 16 0.205 0.435]
+set sink_unit [unit sink sky130_fd_pr__nfet_g5v0d10v5 7.5 20 0.16 0.39]
+set mirror_unit [unit mirror sky130_fd_pr__pfet_g5v0d10v5 12.5 20 0.205 0.435]
 
 load hearef_amp_pair
 
@@ -163,9 +164,9 @@ proc swap {pattern} {
 
 set pair_row_a [concat D {*}[lrepeat 4 {A B B A}] D]
 set pair_row_b [swap $pair_row_a]
-# Every sink device is two 5 um fingers, A at the row's ends and B in its middle
+# Every sink device is two 7.5 um fingers, A at the row's ends and B in its middle
 set stack_row {D A B B A D}
-# Every load device is ten 10 um fingers, five in each row
+# Every load device is ten 12.5 um fingers, five in each row
 set mirror_row_a {D A B B A A B B A A B D}
 set mirror_row_b [swap $mirror_row_a]
 set pair_units [llength $pair_row_a]
@@ -181,7 +182,8 @@ set centre [expr {$width / 2}]
 
 set sink_ring_bottom 0
 set sink_low [expr {$ring_width + $clearance + [lindex $sink_unit 2] / 2 + [lindex $sink_unit 4]}]
-set sink_high [expr {$sink_low + 2 * [gate_bar_offset $sink_unit]}]
+set sink_middle [expr {$sink_low + 2 * [gate_bar_offset $sink_unit]}]
+set sink_high [expr {$sink_middle + 2 * [gate_bar_offset $sink_unit]}]
 set sink_ring_top [expr {$sink_high + [lindex $sink_unit 2] / 2 + [lindex $sink_unit 4] + $clearance + $ring_width}]
 
 set pair_well_bottom [expr {$sink_ring_top + $block_gap}]
@@ -267,10 +269,13 @@ foreach x [list [expr {$bar_left + 0.3}] [expr {$bar_right - 0.9}]] {
     trunk [expr {$x + 0.6}] [expr {$pair_high + $pair_offset}] [expr {$pair_low - $pair_offset}]
 }
 
-# Folding sinks, the upper devices of both stacks in one row and the lower ones in the other
-set nbias_y [expr {($sink_low + $sink_high) / 2}]
-set upper_tracks [dict create fa 1.8 fb 0.6 sa -0.6 sb -1.8]
-set lower_tracks [dict create sa 1.6 sb 0.4 VSS -1.4]
+# Folding sinks, one row for each device of the stacks: upper, middle and lower
+# The lower and middle rows take their gates from the bar between them, the upper row from the bar above.
+set nbias_y [expr {($sink_low + $sink_middle) / 2}]
+set upper_y [expr {($sink_middle + $sink_high) / 2}]
+set upper_tracks [dict create fa 1.8 fb 0.6 sa1 -0.6 sb1 -1.8]
+set middle_tracks [dict create sa1 1.8 sb1 0.6 sa2 -0.6 sb2 -1.8]
+set lower_tracks [dict create sa2 1.6 sb2 0.4 VSS -1.4]
 set stack_gate [expr {[lindex $sink_unit 1] / 2}]
 set stack_left [expr {[unit_x 1 $stack_units $load_pitch] - $stack_gate}]
 set stack_right [expr {[unit_x [expr {$stack_units - 2}] $stack_units $load_pitch] + $stack_gate}]
@@ -278,35 +283,45 @@ set stack_right [expr {[unit_x [expr {$stack_units - 2}] $stack_units $load_pitc
 for {set index 0} {$index < $stack_units} {incr index} {
     set role [lindex $stack_row $index]
     set x [unit_x $index $stack_units $load_pitch]
-    place $sink_unit $x $sink_high
-    place $sink_unit $x $sink_low
+    foreach y [list $sink_high $sink_middle $sink_low] {
+        place $sink_unit $x $y
+    }
     if {$role eq "D"} {
         tie $sink_unit $x $sink_high 1
+        tie $sink_unit $x $sink_middle 1
         tie $sink_unit $x $sink_low -1
         tap_column $sink_unit $x $sink_low -1 [expr {$sink_low + [dict get $lower_tracks VSS]}]
         tap_column $sink_unit $x $sink_low 1 [expr {$sink_low + [dict get $lower_tracks VSS]}]
 
-        # No VSS track in the upper row, so its dummies reach the ring on metal1
-        if {$index == 0} {
-            rect m1 [expr {$stack_ring_left + 0.3}] [expr {$sink_high - 0.3}] [expr {$x - $stack_gate - 0.1}] [expr {$sink_high + 0.3}]
-        } else {
-            rect m1 [expr {$x + $stack_gate + 0.1}] [expr {$sink_high - 0.3}] [expr {$stack_ring_right - 0.3}] [expr {$sink_high + 0.3}]
+        # No VSS track in the upper rows, so their dummies reach the ring on metal1
+        foreach y [list $sink_high $sink_middle] {
+            if {$index == 0} {
+                rect m1 [expr {$stack_ring_left + 0.3}] [expr {$y - 0.3}] [expr {$x - $stack_gate - 0.1}] [expr {$y + 0.3}]
+            } else {
+                rect m1 [expr {$x + $stack_gate + 0.1}] [expr {$y - 0.3}] [expr {$stack_ring_right - 0.3}] [expr {$y + 0.3}]
+            }
         }
         continue
     }
     set stack [expr {$role eq "A" ? "a" : "b"}]
-    tap_column $sink_unit $x $sink_high -1 [expr {$sink_high + [dict get $upper_tracks s$stack]}]
+    tap_column $sink_unit $x $sink_high -1 [expr {$sink_high + [dict get $upper_tracks s${stack}1]}]
     tap_column $sink_unit $x $sink_high 1 [expr {$sink_high + [dict get $upper_tracks f$stack]}]
+    tap_column $sink_unit $x $sink_middle -1 [expr {$sink_middle + [dict get $middle_tracks s${stack}2]}]
+    tap_column $sink_unit $x $sink_middle 1 [expr {$sink_middle + [dict get $middle_tracks s${stack}1]}]
     tap_column $sink_unit $x $sink_low -1 [expr {$sink_low + [dict get $lower_tracks VSS]}]
-    tap_column $sink_unit $x $sink_low 1 [expr {$sink_low + [dict get $lower_tracks s$stack]}]
-    gate_stub $sink_unit $x $sink_high -1 $nbias_y
+    tap_column $sink_unit $x $sink_low 1 [expr {$sink_low + [dict get $lower_tracks s${stack}2]}]
+    gate_stub $sink_unit $x $sink_high -1 $upper_y
+    gate_stub $sink_unit $x $sink_middle -1 $nbias_y
     gate_stub $sink_unit $x $sink_low 1 $nbias_y
 }
 bar $stack_left $stack_right $nbias_y
-foreach offset [dict values $upper_tracks] {
-    track $stack_left $stack_right [expr {$sink_high + $offset}]
+bar $stack_left $stack_right $upper_y
+foreach row [list $sink_high $sink_middle] tracks [list $upper_tracks $middle_tracks] {
+    foreach offset [dict values $tracks] {
+        track $stack_left $stack_right [expr {$row + $offset}]
+    }
 }
-foreach net {sa sb} {
+foreach net {sa2 sb2} {
     track $stack_left $stack_right [expr {$sink_low + [dict get $lower_tracks $net]}]
 }
 set vss_y [expr {$sink_low + [dict get $lower_tracks VSS]}]
@@ -314,15 +329,30 @@ track [expr {$stack_ring_left + 0.3}] [expr {$stack_ring_right - 0.3}] $vss_y 1.
 via1 [expr {$stack_ring_left + 0.3}] $vss_y
 via1 [expr {$stack_ring_right - 0.3}] $vss_y
 
-# Stack middles
-set sa_x [expr {$centre - $stack_offset}]
-set sb_x [expr {$centre + $stack_offset}]
-foreach x [list $sa_x $sb_x] {
-    trunk $x [expr {$sink_high + [dict get $upper_tracks sa]}] [expr {$sink_low + [dict get $lower_tracks sb]}]
+# Substrate tap under the lower gate bar keeps the middle row within 15 um of a tap (LU.2). Like the
+# pair's well tap, it is joined to the ring on local interconnect only.
+strip mvpsubdiff mvpsubdiffcont $stack_ring_left [expr {$nbias_y - 0.3}] $stack_ring_right [expr {$nbias_y + 0.3}]
+
+# Gate bars joined on metal3 at their left ends
+set link_x [expr {$stack_left + 0.3}]
+riser $link_x $nbias_y
+riser $link_x $upper_y
+trunk [expr {$link_x + 0.6}] $nbias_y $upper_y
+
+# Stack middles, the upper pair of nodes nearer the centre
+foreach net {sa1 sb1} x [list [expr {$centre - $stack_offset}] [expr {$centre + $stack_offset}]] {
+    set top [expr {$sink_high + [dict get $upper_tracks $net]}]
+    set bottom [expr {$sink_middle + [dict get $middle_tracks $net]}]
+    trunk $x $top $bottom
+    via2 $x $top
+    via2 $x $bottom
 }
-foreach x [list $sa_x $sb_x] net {sa sb} {
-    via2 $x [expr {$sink_high + [dict get $upper_tracks $net]}]
-    via2 $x [expr {$sink_low + [dict get $lower_tracks $net]}]
+foreach net {sa2 sb2} x [list [expr {$centre - $middle_offset}] [expr {$centre + $middle_offset}]] {
+    set top [expr {$sink_middle + [dict get $middle_tracks $net]}]
+    set bottom [expr {$sink_low + [dict get $lower_tracks $net]}]
+    trunk $x $top $bottom
+    via2 $x $top
+    via2 $x $bottom
 }
 
 # fa and fb, from both pair rows down to the upper sinks
