@@ -14,4 +14,6 @@ The pad contacts and via arrays are now the same on every unit, so they are in t
 | ss_cold | 9.492 | 9.420 |
 | ff_hot | 9.490 | 9.418 |
 
-The schematic gives 9.500 at tt. The figures come from `signoff sim signoff/hearef_core.toml resistor_ratio --corner CORNER` on the commit that added this note, and the fault column from the same command on a copy with tests/cases/faults/layout_r2_unit_shorted.patch applied. The hearef_resistors leaf now has `parasitics = "rc"` in both signoff configurations. The 0.09% of metal in R1 scales the drift that the old wiring would have caused by about one twentieth.
+The schematic gives 9.500 at tt. The figures come from `signoff sim signoff/hearef_core.toml resistor_ratio --corner CORNER` at commit f5ff9d5, and the fault column from the same command on a copy with tests/cases/faults/layout_r2_unit_shorted.patch applied. `signoff run signoff/hearef_core.toml` at commit 3a7d0ff gave the same readings. The hearef_resistors leaf now has `parasitics = "rc"` in both signoff configurations. The 0.09% of metal in R1 leaves about a twentieth of the drift that the old wiring would have caused.
+
+Note that the RC extraction also counts each pad's contacts (about 10 Ohm a pad), which the kit's res_high_po model already holds in its head resistance. Both strings carry the same number of pads, so the ratio is unaffected, but R1 and R2 read about 2% high and the core's current about 2% low. With `signoff sim signoff/hearef.toml power_on --corner tt`, VREF at code 0 fell from 1.23432 V to 1.23327 V, against the 1.233 V floor of vref_centre.
