@@ -17,6 +17,7 @@ xmco ntop pcas so so sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=
 
 * pcas bias, an eighth-size branch into 600 kOhm, rising with temperature as the cascode Vsg falls
 * pcas sits near 0.3 V, low enough that the main devices stay saturated down to about 2 V, so the core current
+* does not jump as a supply that dipped to 2 V comes back.
 * Its own cascode on pcas keeps pcas below VDD - Vth while the start-up holds pg low, so the cascodes never cut off.
 xmpc sc pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
 xmcc pcas pcas sc sc sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=4 ad=1.25 as=1.25 pd=6 ps=6
