@@ -13,7 +13,7 @@ RECORDS := build/records
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all setup test unit signoff layout core_png datasheet resistors netlist records veb noise supply_step trim_tree trim_step supply_dip_fast crossings clean
+.PHONY: all setup test unit signoff layout core_png datasheet resistors netlist records veb noise trim_tree trim_step headroom crossings clean
 
 all: setup layout cells/hearef_resistors.spice
 	@mkdir -p build
@@ -69,20 +69,21 @@ netlist:
 signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config; done
 
-# Recorded runs outside CI, one corner each unless named
-records: veb noise trim_tree trim_step supply_dip_fast supply_step
+# Recorded runs outside CI, at the three corners
+records: veb noise trim_tree trim_step headroom
 
-veb noise supply_step trim_tree trim_step: layout
+veb noise trim_tree trim_step: layout
 	@mkdir -p $(RECORDS)
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/hearef.toml $@ --corner $$corner --out build/sim_$@_$$corner; \
 	done | tee $(RECORDS)/$@.log
 
-# The supply dips with 1 us edges
-supply_dip_fast: layout
+# Vds - Vdsat of every device at 2.7 V. The deck names devices as the schematics do, so it runs on them.
+headroom: layout
 	@mkdir -p $(RECORDS)
 	@for corner in tt ss_cold ff_hot; do \
-	  signoff sim signoff/hearef.toml supply_dip --corner $$corner --at vdd=3.3 --at edge=1u --out build/sim_$@_$$corner; \
+	  signoff sim signoff/hearef.toml headroom --corner $$corner --schematic --out build/sim_$@_$$corner; \
+	  grep -h "^headroom" build/sim_$@_$$corner/spec/headroom/*/run.log | sed "s/^/$$corner /"; \
 	done | tee $(RECORDS)/$@.log
 
 # Every block's shortest bench at the crossings of the specification's ranges

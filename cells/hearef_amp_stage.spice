@@ -5,8 +5,8 @@
 * Bias, 0.5 uA of Vgs over 1.7 MOhm
 * Half-width diodes at half current keep the density, so every copy on pbias and nbias carries its own current.
 * The amplifier keeps its own bias rather than a copy of pg, so no bias grows as pg falls at power-up.
-xmn1 bn bc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-xmn2 pbias bn bc VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xmn1 bn bc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xmn2 pbias bn bc VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
 xrb1 bc rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=850
 xrb2 rb1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=850
 xmp1 pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
@@ -37,8 +37,8 @@ xmrd ready ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.25 as=0.25 
 * over the corners, which keeps the sink stacks (Vov about 0.5 V) saturated.
 xmbc ncas pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
 xmdc ncas ncas rc VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
-xrc1 rc rc1 VSS sky130_fd_pr__res_high_po w=0.35 l=650
-xrc2 rc1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=650
+xrc1 rc rc1 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xrc2 rc1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=800
 
 * Folded cascodes
 xmca mir ncas fa VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
