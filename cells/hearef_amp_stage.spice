@@ -2,9 +2,10 @@
 
 .subckt hearef_amp_stage VDD VSS inn out startb ready tail fa fb nbias mir out1
 
-* Bias, 0.5 uA of Vgs over 1.7 MOhm
-* Half-width diodes at half current keep the density, so every copy on pbias and nbias carries its own current.
+* Bias, about 0.5 uA of Vgs over 1.7 MOhm
 * The amplifier keeps its own bias rather than a copy of pg, so no bias grows as pg falls at power-up.
+* The NMOS pair is wide and near weak inversion, so the PMOS diode, xmn2 and xmp2 each keep at least 0.2 V of
+* Vds - Vdsat at 2.7 V in every corner.
 xmn1 bn bc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
 xmn2 pbias bn bc VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
 xrb1 bc rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=850
@@ -13,10 +14,10 @@ xmp1 pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25
 xmp2 bn pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
 xmkick bn startb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ starts the bias while startb is low
 
-* Tail, 4 uA
+* Tail, 3.6 uA
 xmt tail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=14 ad=10 as=10 pd=41 ps=41
 
-* Sink bias, 1.2 uA into a half-width copy of the sink stack
+* Sink bias, 1.1 uA into a narrow copy of the sink stack
 xmbn nbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=14 ad=3 as=3 pd=13 ps=13
 xmdn1 nbias nbias dn VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9
 xmdn2 dn nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9
@@ -33,8 +34,8 @@ xmir ready inn rtail rtail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=10 as=10 pd
 xmrd ready ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.25 as=0.25 pd=2 ps=2
 
 * Cascode bias
-* The diode matches the cascodes' density and body, so the folding nodes sit near 0.5 uA x 1.3 MOhm, 0.62 V to 0.74 V
-* over the corners, which keeps the sink stacks (Vov about 0.5 V) saturated.
+* The diode matches the cascodes' density and body, so the folding nodes sit near 0.5 uA x 1.6 MOhm, which keeps
+* the top device of each sink stack at least 0.16 V above Vdsat at 2.7 V.
 xmbc ncas pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=14 ad=1.25 as=1.25 pd=6 ps=6
 xmdc ncas ncas rc VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
 xrc1 rc rc1 VSS sky130_fd_pr__res_high_po w=0.35 l=800
@@ -44,7 +45,7 @@ xrc2 rc1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=800
 xmca mir ncas fa VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
 xmcb out1 ncas fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
 
-* Second stage, 4 uA
+* Second stage, 3.9 uA
 * Weak inversion, so a small move of out1 gives a large pull-up on pg, and the density of the mirror load,
 * so out1 sits at the mirror's voltage and both cascodes see the same Vds. With unequal Vds their
 * impact-ionisation currents differ above 4 V and the offset rose by 0.13 mV at 5.5 V.
@@ -56,20 +57,23 @@ xcc out zc sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF
 xrz zc out1 VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ about 4/gm2, small enough that gm1 Rz leaves no plateau above 0 dB
 
 * Output clamp
-* A replica of the second stage at 1/8 compares itself with 0.15 uA. When the first stage drives out1 towards VDD,
-* xmpd holds the second stage at about 1.2 uA, so Cc never charges to a voltage that the loop must later slew back
-* while every branch overshoots.
+* A replica of the second stage at 1/16 compares itself with 0.2 uA, and out1 is pulled down the harder the further
+* the second stage falls below about 80% of its sink. The loop then drives pg down, towards more core current, only with what is left of the sink,
+* and a loop that asks for more current while the supply is too low for the core (a dip, a slow ramp) cannot wind
+* pg far below its settled level. Above the threshold the clamp is idle and the loop is unchanged.
+* The shortfall of the replica flows in a PMOS diode and reaches out1 through two mirrors, 200 times over. Every node
+* of that path is a diode, so out1 stays the clamp's only slow pole. An inverter driving one NMOS oscillated at
+* about 2 MHz against the first stage, and a PMOS follower stops a threshold above its gate and leaves the second
+* stage off below about 2.2 V. xmyb takes the leakage of the diodes, so nothing reaches out1 while the clamp is idle.
 xmr clamp out1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=8 ad=6.25 as=6.25 pd=26 ps=26
 xmrn clamp nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=20 ad=0.4 as=0.4 pd=2.6 ps=2.6
-xmci clampn clamp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
-xmcp clampn pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=14 ad=0.25 as=0.25 pd=2 ps=2
-xmpd out1 clampn pdn VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+xmpx clamp clamp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
+xmpy yn clamp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=2.5 as=2.5 pd=11 ps=11
+xmny yn yn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
+xmyb yn nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpd out1 yn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
 
-* While starting the clamp compares with 0.375 uA, so the second stage already carries 3/4 of the sink's 4 uA
-* when the start-up lets go and pg does not drop at the hand-over.
-xrpd pdn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
-
-* Holds the second stage near its clamp while starting, with 5 uA that the clamp overrides
+* Holds the second stage near its clamp while starting, with a few microamps that the clamp overrides
 xmsh out1 startb hold VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 xmhs hold pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=7 ad=6.25 as=6.25 pd=26 ps=26
 .ends hearef_amp_stage

@@ -30,6 +30,12 @@ xrp2 rp1 pcas VSS sky130_fd_pr__res_high_po w=0.35 l=200
 xrp3 pcas rp3 VSS sky130_fd_pr__res_high_po w=0.35 l=300
 xrp4 rp3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300
 
+* Output filter
+* About 10 pF against the 135 kOhm of the output string, a pole near 120 kHz, so a 1 us supply edge that moves the
+* output branch for about a microsecond reaches VREF reduced. It sits outside the loop, and on ntop rather than on
+* VREF, so the trim tree does not slow the power-up.
+xcf ntop VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
 * Long nets to the core and the gates on pg
 cwire_na na VSS 60f $ estimated wire load
 cwire_nb nb VSS 60f $ estimated wire load

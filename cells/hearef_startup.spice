@@ -51,8 +51,10 @@ xmip startb det VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 
 xmin startb det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 
 * Preset of pg while starting
-* A quarter-size diode-connected copy of a core source is switched onto pg. It takes the 1 uA that the clamped
-* second stage leaves of the sink's 4 uA, so the core waits near its final current and no higher.
+* A half-size diode-connected copy of a core source sits on pg and is switched at its source. It takes what the
+* clamped second stage leaves of the sink, at most a fifth, so the core waits below its final current. The switch
+* has VSS on its gate while starting and conducts from about 1 V of supply, where a transmission gate on pg,
+* which sits mid-supply, did not.
 xmps preset startb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 xmpre pg pg preset preset sky130_fd_pr__pfet_g5v0d10v5 w=10 l=14 ad=5 as=5 pd=21 ps=21
 .ends hearef_startup

@@ -190,9 +190,4 @@ xp_VREF_half1 half1 sel3 VREF VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as
 xn_VREF_half0 half0 sel3 VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xp_VREF_half0 half0 sel3_b VREF VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
-* Output filter
-* About 10 pF against the 135 kOhm of the string and the tree, a pole near 120 kHz, so a 1 us supply edge
-* that moves the output branch for about a microsecond reaches VREF reduced. It is outside the loop.
-xcf VREF VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-
 .ends hearef_trim

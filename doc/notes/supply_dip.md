@@ -1,56 +1,53 @@
-# VREF overshoot on return from a supply dip
+# VREF overshoot through supply dips and slow ramps
 
-The supply_dip bench takes the supply from 3.3 V to 1.5 V for 20 us and to 0 V for 5 us, each with 10 us edges. The dip to 0 V recovers like a power-up. The return from 1.5 V peaks 27% to 43% above the settled value, at every corner, and the project row dip_peak (at most 5%) is not met. It is listed in signoff/pending.
+The first release overshot whenever the supply passed slowly through about 1.8 V to 2.5 V: dips to 1.5 V came back 27% to 52% above the settled VREF, a dip to 2.0 V with 1 us edges 14%, and a 100 us power-up ramp at ss, -40 C reached 25.9%. Three separate causes were found in the waveforms, and each has its own fix.
 
-## What the waveform shows
+## Causes
 
-At 1.5 V the core and the amplifier's bias are still partly alive, so the start-up holds the core at its preset current. On the way back up, the replica of the tail reports ready at about 1.9 V at typical and the start-up lets go while the supply is still rising at 0.18 V/us. The first stage, whose tail has under 0.3 V of headroom there, cannot turn the second stage on quickly enough. pg falls behind the supply, Vsg reaches 1.8 V and the core current reaches 39 uA. VREF follows it to about 1.6 V before the loop catches up.
+**The clamp could not hold the second stage below about 2.2 V.** The clamp pulled out1 down through a PMOS follower, which stops a threshold above the clamp node. Below about 2.2 V the second stage then carried nothing, its sink pulled pg to within 0.13 V of VSS, and the preset diode, switched onto pg by a transmission gate that barely conducts mid-supply, could not hold it. The core current then simply followed the supply as it came back.
 
-At power-up the same sequence happens near 2.9 V, because the sink bias and the core come up later, and the peak stays under 1%.
+**The loop wound pg up while the core had no headroom.** At ff, 125 C the start-up stays released at 1.5 V, because the core still carries half its current and the amplifier's replica reports ready. The core is short of headroom there, so the loop keeps asking for more current and lets pg fall behind the rising supply. Once the core has headroom again (about 2.2 V) the core runs at up to 1.35 times its current until the first stage has slewed pg back.
+
+**The core's main devices left saturation near 2 V.** With pcas near 0.55 V the main sources sit in triode at 2.0 V, so the loop settles there with about 65 mV more Vsg than at 3.3 V. As the supply returns the same Vsg gives more current, and VREF followed it up by 7% (10 us edges) to 14% (1 us edges) at typical.
+
+## Fixes
+
+- The clamp drives an inverter whose NMOS pulls out1 down, so the second stage can be turned on from about 1 V of supply.
+- The clamp's replica compares with 80% of the second stage's current rather than 30%. The stage can then never drop below 80% of its sink, so the loop moves pg towards more core current only with the last 20% of the sink current. In steady state the stage carries its whole sink current and the clamp is idle, so the loop's gain and phase margin are unchanged.
+- The preset diode is switched at its source by a PMOS with VSS on its gate, and is half the size of a core source.
+- The core cascodes sit on a tap of the pcas string near 0.3 V, so their main devices stay saturated down to about 2 V. The output cascode, whose drain is at ntop, takes the top of the string near 0.5 V, and the output source is 0.55% wider to make up for the 0.2 V less Vsd that this leaves it.
+- A 10 pF MIM capacitor at VREF, against the 135 kOhm of the string and the tree, filters what is left of a 1 us edge. It sits outside the loop.
 
 ## Attempts
 
-Each was run with supply_dip at tt, ss_cold and ff_hot, 3.3 V, on the schematic.
+The first seven attempts of the first release are summarised from its version of this note. Each was run with supply_dip (3.3 V to 1.5 V and to 0 V, 10 us edges) at tt, ss_cold and ff_hot.
 
-| Change | Worst peak of the dip return | Worst power-up peak |
-|---|---|---|
-| Preset of W = 20 um, ready at half the replica's current | 42.6% | 0.9% |
-| Ready at 0.4 of the replica's 0.5 uA | 41.0% | 0.8% |
-| Clamp compares with 0.375 uA while starting, so the second stage carries 3/4 of the sink at the hand-over, preset at 1/4 size | 49.9% | 0.04% |
-| Clamp disabled while starting | 91.5% | 182% |
-| Clamp enabled only while ready | 64.9% | 0.8% |
-| Release held while VDD rises faster than about 0.06 V/us, from a 2 pF MIM into a diode (0a21865) | 82.5% | not run |
-| As above, with the slew node held near VSS by a 0.04 uA sink on ready (ba47daa) | 84.0% | not run |
+| Change | Worst dip return |
+|---|---|
+| Preset of W = 20 um, ready at half the replica's current | 42.6% |
+| Ready at 0.4 of the replica's current | 41.0% |
+| Clamp at 3/4 of the sink while starting, preset at 1/4 size (kept then) | 49.9% to 52.0% |
+| Clamp disabled while starting | 91.5% |
+| Clamp enabled only while ready | 64.9% |
+| Release held while VDD rises faster than about 0.06 V/us | 82.5% |
+| As above, with the slew node held near VSS | 84.0% |
 
-The last two rows were run with `signoff sim signoff/hearef.toml supply_dip --corner C --out DIR` at the commits named in the table (the first at tt and ss_cold only). Their worst figure is the return from 0 V, which recovers like a power-up, so power_on was not run on them.
+The attempts of this release were run on copies of the cells with a deck that dips from 3.3 V to 1.5 V with 10 us edges, at the three corners, using the signoff header and leaves of a `signoff sim` run.
 
-## Holding the release while the supply rises
-
-A 2 pF MIM from VDD feeds a diode-connected NMOS, whose double-size copy pulls down a node that a 1/20 copy of a core source holds up. The start-up cannot release while that node is low. The row figures were:
-
-| Commit | tt | ss_cold | ff_hot |
+| Change | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 2ada500 (no slew hold) | 37.0% | 52.0% | 27.0% |
-| 0a21865 | 68.7% | 82.5% | not run |
-| ba47daa | 70.6% | 84.0% | 27.8% |
+| Design of commit ef4a194 | 37.0% | 52.0% | 27.0% |
+| NMOS pull-down on out1, preset switched at its source | 6.5% | 5.4% | 20.1% |
+| As above, ready 0.3 V later (600 kOhm in the replica's tail) | 7.4% | 6.8% | 20.3% |
+| As above, ready as a comparator at 80% of the replica's current | 10.7% | 20.5% | 23.1% |
+| NMOS pull-down and clamp at 90% of the sink | 0.4% | 0.5% | 4.2% |
+| Clamp at 70% of the sink, preset 3/8 size | 0.5% | 0.4% | 11.3% |
+| Clamp at 80% of the sink, preset half size (kept) | 0.4% | 0.6% | 2.2% |
 
-On the return from 1.5 V the hold never acted. The falling edge drives the slew node to about -0.5 V, and at 1.5 V nothing brings it back (ready sits at 0.66 V there, so the sink on ready is off). The rising edge spends the first 1.2 V of supply recharging the node, and the core is released at 1.9 V as before. On the return from 0 V the hold did act and kept the start-up until the end of the ramp, and VREF reached 2.08 V at tt and 2.26 V at ss_cold.
+A later ready made things worse, so the start-up's hand-over was not the problem. The clamp level was. At 90% the start state left the core nearly off at ss_cold, which risks a lock, so 80% was kept.
 
-To see whether a working slew detector would help, we forced the start-up to hold on the return from 1.5 V. A copy of the supply_dip run folder of 2ada500 was given a conductance of 0.1 mS from det to VDD, active from 121 us to a chosen time, and run with `ngspice -b run.sp`. This is a probe only and is not in any cell.
+The dip to 2.0 V was then found by the new supply_dip bench (four dips, 1 us and 10 us edges): 7.2% and 14.2% at typical. Lowering pcas cut it to 1.6% and 5.6% at typical, but a single low pcas put the output cascode in triode at ff, 125 C, 2.7 V (-22 mV of Vds - Vdsat), and a single pcas of 0.4 V left 5.0% and 7.6% at ff_hot. Hence the split string. Its first version put the output cascode 0.45 V above the core cascodes, and VREF at code 0 fell 4.4 mV at typical, because the output source then sees 0.45 V less Vsd than the core sources. With the tap 0.2 V apart and the output source 0.55% wider, code 0 is back at the centre. The 10 pF filter brought the 1 us case under 2.5% at every corner.
 
-| Start-up held until | VDD there | Peak at tt |
-|---|---|---|
-| Released by its own detector (baseline) | 1.9 V | 37.0% |
-| 133.5 us | 2.4 V | 34.7% |
-| 136.7 us | 2.9 V | 47.9% |
-| 141 us, after the ramp | 3.3 V | 75.1% (89.2% at ss_cold) |
+## Result
 
-The starting state does not hold the core while the supply rises. At 1.5 V out1 is within 0.4 V of VDD, so the second stage is nearly off and the preset diode carries what the sink draws. On the ramp, pg falls further behind VDD (Vsg reaches 1.78 V at the end of the ramp) and the core current grows while the start-up still holds. Holding the release longer therefore only makes the peak larger. The same probe with an ideal 10 pF or 30 pF from VDD to pg gave 32.4% and 27.3% at tt, and the 30 pF case raised the return from 0 V to 8.4%, so a feed-forward capacitor on pg is not the fix either.
-
-## What the design keeps
-
-The design keeps the third attempt, with the clamp reference from its own diode and ready from a replica into a diode. The slew hold was taken out again (6328967), because it left the return from 1.5 V unchanged and spoilt the return from 0 V. In the run of `signoff run signoff/hearef.toml` at commit 79a1d86, and again in the `make datasheet` run of commit 12fb72c, the dip return peaks 27.0% to 52.0% above the settled VREF at tt, ss_cold and ff_hot, and the dip to 0 V recovers like a power-up.
-
-The attempts show that the hand-over is not the only weak point. Neither state can keep the core current while the supply climbs from 1.5 V at 0.18 V/us, because in both the second stage is starved and the sink on pg wins. An early release is bad because the first stage has no headroom, and a late release is worse because the starting state lets pg lag. The next step is a starting state that regulates, for example a preset whose current is set against the second stage's sink rather than by what the clamp leaves over, so that pg follows VDD while the start-up holds. Only then is a release gated by the supply slew worth trying again.
-
-With every row of the specification built, the row was analysed for out_of_reach. It is not out of reach: the probes above point at a starting state that regulates on a rising supply, which has not been tried. The row stays in signoff/pending with its figure, 52.0% at ss_cold in the design as kept (41.0% in the best attempt).
+The figures are in the README and the datasheet, from the runs they name. ramp_peak, ramp_peak_slow, dip_peak and step_error are project rows at every corner.
