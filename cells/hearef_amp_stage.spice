@@ -57,21 +57,19 @@ xcc out zc sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF
 xrz zc out1 VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ about 4/gm2, small enough that gm1 Rz leaves no plateau above 0 dB
 
 * Output clamp
-* A replica of the second stage at 1/16 compares itself with 0.2 uA, and out1 is pulled down the harder the further
-* the second stage falls below about 80% of its sink. The loop then drives pg down, towards more core current, only with what is left of the sink,
-* and a loop that asks for more current while the supply is too low for the core (a dip, a slow ramp) cannot wind
-* pg far below its settled level. Above the threshold the clamp is idle and the loop is unchanged.
-* The shortfall of the replica flows in a PMOS diode and reaches out1 through two mirrors, 200 times over. Every node
-* of that path is a diode, so out1 stays the clamp's only slow pole. An inverter driving one NMOS oscillated at
-* about 2 MHz against the first stage, and a PMOS follower stops a threshold above its gate and leaves the second
-* stage off below about 2.2 V. xmyb takes the leakage of the diodes, so nothing reaches out1 while the clamp is idle.
+* A replica of the second stage at 1/16 compares itself with 0.2 uA, so the second stage never carries much less than
+* 80% of its sink. The loop then drives pg down, towards more core current, only with the last 20% or so, and a loop
+* that asks for more current while the supply is too low for the core (a dip, a slow ramp) cannot wind pg far below
+* its settled level. Above the threshold the clamp is idle and the loop is unchanged.
+* The clamp pulls out1 down through an inverter and an NMOS rather than a PMOS follower, because a follower stops
+* a threshold above its gate and leaves the second stage off below about 2.2 V.
 xmr clamp out1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=8 ad=6.25 as=6.25 pd=26 ps=26
 xmrn clamp nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=20 ad=0.4 as=0.4 pd=2.6 ps=2.6
-xmpx clamp clamp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
-xmpy yn clamp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=2.5 as=2.5 pd=11 ps=11
-xmny yn yn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
-xmyb yn nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmpd out1 yn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
+xmci clampn clamp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3
+xmcp clampn pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=14 ad=0.25 as=0.25 pd=2 ps=2
+xmpd out1 clampn pdn VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+
+xrpd pdn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * Holds the second stage near its clamp while starting, with a few microamps that the clamp overrides
 xmsh out1 startb hold VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3

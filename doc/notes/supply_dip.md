@@ -12,11 +12,11 @@ The first release overshot whenever the supply passed slowly through about 1.8 V
 
 ## Fixes
 
-- The clamp drives an inverter whose NMOS pulls out1 down, so the second stage can be turned on from about 1 V of supply.
-- The clamp's replica compares with 80% of the second stage's current rather than 30%. The stage can then never drop below 80% of its sink, so the loop moves pg towards more core current only with the last 20% of the sink current. In steady state the stage carries its whole sink current and the clamp is idle, so the loop's gain and phase margin are unchanged.
+- The clamp pulls out1 down through an inverter and an NMOS, so the second stage can be turned on from about 1 V of supply.
+- The clamp's replica compares with about 80% of the second stage's current rather than 30%. The stage then never falls far below 80% of its sink, so the loop moves pg towards more core current only with the last 20% or so of the sink current. In steady state the stage carries its whole sink current and the clamp is idle, so the loop's gain and phase margin are unchanged.
 - The preset diode is switched at its source by a PMOS with VSS on its gate, and is half the size of a core source.
 - The core cascodes sit on a tap of the pcas string near 0.3 V, so their main devices stay saturated down to about 2 V. The output cascode, whose drain is at ntop, takes the top of the string near 0.5 V, and the output source is 0.55% wider to make up for the 0.2 V less Vsd that this leaves it.
-- A 10 pF MIM capacitor at VREF, against the 135 kOhm of the string and the tree, filters what is left of a 1 us edge. It sits outside the loop.
+- A 10 pF MIM capacitor on ntop, against the 135 kOhm of the output string, filters what is left of a 1 us edge. It sits outside the loop.
 
 ## Attempts
 
@@ -46,7 +46,14 @@ The attempts of this release were run on copies of the cells with a deck that di
 
 A later ready made things worse, so the start-up's hand-over was not the problem. The clamp level was. At 90% the start state left the core nearly off at ss_cold, which risks a lock, so 80% was kept.
 
-The dip to 2.0 V was then found by the new supply_dip bench (four dips, 1 us and 10 us edges): 7.2% and 14.2% at typical. Lowering pcas cut it to 1.6% and 5.6% at typical, but a single low pcas put the output cascode in triode at ff, 125 C, 2.7 V (-22 mV of Vds - Vdsat), and a single pcas of 0.4 V left 5.0% and 7.6% at ff_hot. Hence the split string. Its first version put the output cascode 0.45 V above the core cascodes, and VREF at code 0 fell 4.4 mV at typical, because the output source then sees 0.45 V less Vsd than the core sources. With the tap 0.2 V apart and the output source 0.55% wider, code 0 is back at the centre. The 10 pF filter brought the 1 us case under 2.5% at every corner.
+The dip to 2.0 V was then found by the new supply_dip bench (four dips, 1 us and 10 us edges): 7.2% and 14.2% at typical. Lowering pcas cut it to 1.6% and 5.6% at typical, but a single low pcas put the output cascode in triode at ff, 125 C, 2.7 V (-22 mV of Vds - Vdsat), and a single pcas of 0.4 V left 5.0% and 7.6% at ff_hot. Hence the split string. Its first version put the output cascode 0.45 V above the core cascodes, and VREF at code 0 fell 4.4 mV at typical, because the output source then sees 0.45 V less Vsd than the core sources. With the tap 0.2 V apart and the output source 0.55% wider, code 0 is back at the centre. A 10 pF filter at VREF brought the 1 us case under 2.5% at every corner, and supply_step from 6.2% to 3.1% at ff_hot, but it lengthened the power-up to 36 us at typical, 2.7 V, because VREF then charges through the trim tree while the tree's starved drivers are still settling. On ntop the filter does the same job without the tree in series.
+
+## The clamp itself
+
+The clamp drives one NMOS on out1 from an inverter on the replica's node. In the runs with the resized pair leaf (a larger mirror on out1), that loop, with two high-impedance nodes besides out1, runs in a limit cycle of about 2 MHz against the start-up's hold while the start-up holds the core, at typical and ss_cold at 2.7 V. It ends at the release, and the settled rows are not affected, but the power-up at 2.7 V settles in 35 us to 38 us, where runs with the earlier pair leaf settled in 17 us to 24 us. Two attempts to calm it were run on copies of the cells and not kept:
+
+- A capacitor on the inverter's output (0.2 pF and 0.5 pF) made the clamp too slow to catch a power-up, with peaks of 9.9% to 49%.
+- A clamp that mirrors the replica's shortfall onto out1 through diodes, 200 times over, started in 32 us to 35 us and kept every dip under 5%, but at ss_cold and 5.5 V the reference stayed in the start state (VREF 0.95 V), and with 400 times over it did so at ss_cold, 3.3 V.
 
 ## Result
 
