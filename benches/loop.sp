@@ -12,13 +12,14 @@ rtrim0 trim_drive trim0 1k
 rtrim1 trim_drive trim1 1k
 rtrim2 trim_drive trim2 1k
 rtrim3 trim_drive trim3 1k
+ren supply en_pin 1k
 
 * The amplifier drives pgo; pg and every device gated by it stay on the far side of the probe.
 xcore na nb ntop tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 0 hearef_core
 xsources vdd_pin 0 pg pcas na nb ntop hearef_sources
-xamp vdd_pin 0 na nb pgo startb ready hearef_amp
-xstartup vdd_pin 0 pg pcas startb ready hearef_startup
-xtrim vdd_pin 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 trim0 trim1 trim2 trim3 vref hearef_trim
+xamp vdd_pin 0 na nb pgo startb ready enable enable_b hearef_amp
+xstartup vdd_pin 0 pg pcas startb ready en_pin enable enable_b hearef_startup
+xtrim vdd_pin 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 trim0 trim1 trim2 trim3 vref enable_b hearef_trim
 xload vref supply 0 hearef_next_stage
 
 * Probe

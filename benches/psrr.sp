@@ -16,7 +16,10 @@ rtrim1 trim_drive trim1 1k
 rtrim2 trim_drive trim2 1k
 rtrim3 trim_drive trim3 1k
 
-xdut vdd_pin 0 vref trim0 trim1 trim2 trim3 hearef
+* EN held high through 1 kOhm, fed ahead of the meter
+ren supply en 1k
+
+xdut vdd_pin 0 vref trim0 trim1 trim2 trim3 en hearef
 xload vref supply 0 hearef_next_stage
 
 .control

@@ -11,7 +11,8 @@ rtrim0 trim_drive trim0 1k
 rtrim1 trim_drive trim1 1k
 rtrim2 trim_drive trim2 1k
 rtrim3 trim_drive trim3 1k
-xdut vdd_pin 0 vref trim0 trim1 trim2 trim3 hearef
+ren supply en 1k
+xdut vdd_pin 0 vref trim0 trim1 trim2 trim3 en hearef
 xload vref supply 0 hearef_next_stage
 
 .control

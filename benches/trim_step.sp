@@ -28,7 +28,10 @@ strim2 trim2_switch trim2 release 0 driver
 vrelease release 0 pwl(0 1 520u 1 520.02u 0)
 .model driver sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
-xdut vdd_pin 0 vref trim0 trim1 trim2 trim3 hearef
+* EN held high through 1 kOhm, fed ahead of the meter
+ren supply en 1k
+
+xdut vdd_pin 0 vref trim0 trim1 trim2 trim3 en hearef
 xload vref supply 0 hearef_next_stage
 
 .control

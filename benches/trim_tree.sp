@@ -57,7 +57,7 @@ rtrim2 trim2_drive trim2 1k
 rtrim3 trim3_drive trim3 1k
 
 xdut vdd 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
-+ trim0 trim1 trim2 trim3 vref hearef_trim
++ trim0 trim1 trim2 trim3 vref 0 hearef_trim
 xnext vref vdd 0 hearef_next_stage
 
 .control

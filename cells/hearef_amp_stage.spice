@@ -1,6 +1,6 @@
 * hearef_amp_stage: bias, cascodes, second stage and output clamp of the error amplifier
 
-.subckt hearef_amp_stage VDD VSS inn out startb ready tail fa fb nbias mir out1
+.subckt hearef_amp_stage VDD VSS inn out startb ready enable enable_b tail fa fb nbias mir out1
 
 * Bias, 1 uA of Vgs over 850 kOhm
 * The amplifier keeps its own bias rather than a copy of pg, so no bias grows as pg falls at power-up.
@@ -71,4 +71,11 @@ xrpd pdn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * Holds the second stage near its clamp while starting, with 5 uA that the clamp overrides
 xmsh out1 startb hold VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 xmhs hold pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=7 ad=6.25 as=6.25 pd=26 ps=26
+
+* Power-down
+* pbias at VDD turns off the bias and every copy of it. bn is held low as well, or the stored charge on
+* it keeps xmn2 conducting from pbias.
+xoffpb pbias enable VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xoffbn bn enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xoffnb nbias enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ sinks and second-stage load off
 .ends hearef_amp_stage

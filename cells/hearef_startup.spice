@@ -1,6 +1,6 @@
 * hearef_startup: holds the core at a preset current until the amplifier can take over
 
-.subckt hearef_startup VDD VSS pg pcas startb ready
+.subckt hearef_startup VDD VSS pg pcas startb ready EN enable enable_b
 
 * Sense copy, a quarter of a core branch
 xms ss pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
@@ -26,7 +26,7 @@ xmhy rk4 det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 * only above about 2.3 V, while the core can run from about 1.8 V.
 xmdet det sense armed VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 xmready armed ready VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
-xmup1 det VSS upm VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ always on, so det is high with no core current
+xmup1 det enable_b upm VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ on while EN is high, so det is high with no core current
 xmup2 upm VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * startb, low while starting
@@ -39,4 +39,25 @@ xmin startb det VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 
 xmpre preset pg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=14 ad=2.5 as=2.5 pd=11 ps=11
 xmtn preset det pg VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 xmtp preset startb pg VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+
+* Power-down
+* EN takes no bias from the core, which is off while EN is low. The pull-down conducts only above its
+* diode's threshold, so it costs nothing off, and the pin capacitor keeps a supply edge from coupling
+* an open EN high through the input PMOS.
+xenpd EN EN enpd VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long diode, conducts from about 0.5 V to 0.9 V over the corners
+xrenpd1 enpd renpd1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ 4 MOhm in all, so the pull-down takes about 0.8 uA at 5.5 V
+xrenpd2 renpd1 renpd2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrenpd3 renpd2 renpd3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrenpd4 renpd3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xcen EN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, so a 1 us step to 5.5 V lifts an open EN by 0.1 V rather than 0.7 V
+
+* EN buffer, threshold 0.40 VDD to 0.46 VDD over the corners
+xenp enable_b EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, so a slow EN draws at most about 12 uA while it crosses
+xenn enable_b EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xenbp enable enable_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xenbn enable enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* Off state
+xoffpg pg enable VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ every source on pg off
+xoffdet det enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ startb high, preset open
 .ends hearef_startup

@@ -1,6 +1,6 @@
 * Hearef trim tap selector: pin inputs and a 16:1 transmission-gate tree
 
-.subckt hearef_trim VDD VSS tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 TRIM0 TRIM1 TRIM2 TRIM3 VREF
+.subckt hearef_trim VDD VSS tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 TRIM0 TRIM1 TRIM2 TRIM3 VREF enable_b
 
 * Bias current
 * Every pin pull-down and every inverter below is starved by a copy of one current I, set by tap0 on a long
@@ -189,5 +189,11 @@ xn_VREF_half1 half1 sel3_b VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 
 xp_VREF_half1 half1 sel3 VREF VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xn_VREF_half0 half0 sel3 VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xp_VREF_half0 half0 sel3_b VREF VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+
+* Power-down
+* The bias already stops with the core, since tap0 sets it. nbias is held low too, so no pin level can
+* open a path through the starved stages.
+xoffnb nbias enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xoffvref VREF enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, so its leakage at 125 C is far below the 30 nA of one trim step
 
 .ends hearef_trim

@@ -161,7 +161,7 @@ bgate pg_model 0 v = {_pwl_of_temperature(temps, gates)}
 vshift pg_model pg_target 0
 binp inp inn v = v(pg_target) - v(pg)
 
-xamp vdd 0 inn inp pg startb ready hearef_amp
+xamp vdd 0 inn inp pg startb ready vdd 0 hearef_amp
 xsources vdd 0 pg pcas na nb ntop hearef_sources
 xcore na nb ntop {TAP_NODES} 0 hearef_core
 

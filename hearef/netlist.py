@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 TOP_CELL = "hearef"
-TOP_PORTS = ("VDD", "VSS", "VREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3")
+TOP_PORTS = ("VDD", "VSS", "VREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "EN")
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"

@@ -178,7 +178,7 @@ vtarget pg_target 0 {gate:.9g}
 vinput inp servo 0 ac 1
 binp servo inn v = v(pg_target) - v(pg)
 
-xamp vdd 0 inn inp pg startb ready hearef_amp
+xamp vdd 0 inn inp pg startb ready vdd 0 hearef_amp
 xsources vdd 0 pg pcas na nb ntop hearef_sources
 xcore na nb ntop {TAP_NODES} 0 hearef_core
 

@@ -137,7 +137,7 @@ def reference_circuit(supply: str, pins: list[str]) -> str:
     lines = [f"vsupply supply 0 {supply}", "rsupply supply vdd_sense 1", "vmeter vdd_sense vdd 0"]
     for pin, source in enumerate(pins):
         lines += [f"vtrim{pin} trim{pin}_drive 0 {source}", f"rtrim{pin} trim{pin}_drive trim{pin} 1k"]
-    lines += ["xdut vdd 0 vref trim0 trim1 trim2 trim3 hearef", "xnext vref supply 0 hearef_next_stage"]
+    lines += ["ren supply en 1k", "xdut vdd 0 vref trim0 trim1 trim2 trim3 en hearef", "xnext vref supply 0 hearef_next_stage"]
     return "\n".join(lines)
 
 

@@ -20,13 +20,14 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 RES = "sky130_fd_pr__res_high_po"
 SWITCH = f"{NFET} w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3"
 TOP = f"""\
-.subckt hearef VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3
+.subckt hearef VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 EN
 xrtop VDD VREF VSS {RES} w=1.41 l=40
 xrbot VREF VSS VSS {RES} w=1.41 l=40
 xtrim0 VREF TRIM0 VSS VSS {SWITCH}
 xtrim1 VREF TRIM1 VSS VSS {SWITCH}
 xtrim2 VREF TRIM2 VSS VSS {SWITCH}
 xtrim3 VREF TRIM3 VSS VSS {SWITCH}
+xen VREF EN VSS VSS {SWITCH}
 {{extra}}
 .ends hearef
 """
@@ -122,7 +123,7 @@ def test_unended_subckt(tmp_path):
 
 
 def test_wrong_top_ports(tmp_path):
-    top = TOP.format(extra="").replace(" TRIM3\n", " TRIM3 SPARE\n")
+    top = TOP.format(extra="").replace(" EN\n", " EN SPARE\n")
     write_cells(tmp_path, {"hearef": top})
     findings = check_cells(tmp_path)
     assert rules(findings) == {"top-cell", "port-unused"}, report(findings)
