@@ -40,7 +40,7 @@ xopen open_pin 0 vref_open trim_open0 trim_open1 trim_open2 trim_open3 en_open h
 xload_open vref_open supply_open 0 hearef_next_stage
 
 .control
-save v(vref) i(vmeter) v(xdut.xstartup.det) v(vref_open) i(vmeter_open) v(en_open)
+save v(vref) i(vmeter) i(ven) v(xdut.xstartup.det) v(vref_open) i(vmeter_open) v(en_open)
 tran 50n 400u
 set wr_singlescale
 set wr_vecnames
@@ -50,6 +50,7 @@ wrdata power_down.txt v(vref) i(vmeter) v(vref_open) i(vmeter_open) v(en_open)
 meas tran vref_on avg v(vref) from=90u to=100u
 meas tran current_on avg i(vmeter) from=90u to=100u
 meas tran det_on avg v(xdut.xstartup.det) from=90u to=100u
+meas tran en_drive_current avg i(ven) from=90u to=100u
 meas tran final_long avg v(vref) from=290u to=300u
 meas tran final_short avg v(vref) from=390u to=400u
 meas tran current_end avg i(vmeter) from=390u to=400u
@@ -76,6 +77,7 @@ meas tran open_en max v(en_open)
 
 let current_on_ua = current_on * 1e6
 let current_end_ua = current_end * 1e6
+let en_pull_ua = -en_drive_current * 1e6
 let off_current_na = current_off * 1e9
 let vref_off_mv = abs(vref_off) * 1e3
 let wake_long_us = (settle_long - 200u) * 1e6
@@ -95,6 +97,7 @@ if (current_on_ua > 10) & (vref_on > 1.0) & (vref_on < 1.5) & (det_on < 0.5) & (
   echo "wake_long_us = $&wake_long_us"
   echo "wake_short_us = $&wake_short_us"
   echo "wake_peak_pct = $&wake_peak_pct"
+  echo "en_pull_ua = $&en_pull_ua"
 else
   echo "hearef is not in its working state around the EN pulses: current $&current_on_ua uA before and $&current_end_ua uA after, VREF $&vref_on V, $&shift_mv mV apart"
 end
