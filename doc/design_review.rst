@@ -138,4 +138,27 @@ Review of the plan for the corners, the drawn core and the model
      - Rows on corner-free figures: exp(delta V_BE / phiT), R2/R1 at tap8 and the pair's offset sigma.
      - pnp_ratio, r2_r1_ratio and pair_offset in ``signoff/hearef_core.toml``; fault_layout
 
-Later changes found while designing are in the design notes: the cascode bias referred to VSS, the weak-inversion second stage and input pair, the cascode length, the amplifier's own bias and clamp, and the cascodes' Vds.
+Review of the plan for transits, power-down and the whole block
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - A power-down fault that leaves one branch without its switch is not caught, because every branch's gate is on pg or the amplifier's bias, which the switches already turn off.
+     - a planted case that can't be caught
+     - The planted slip leaves out the start-up's disable, so startb stays low with EN low and the amplifier's bias kick draws about 1.6 uA.
+     - fault_power_down (``tests/cases/faults/startup_disable_missing.patch``) against off_current_typical
+   * - 27
+     - An EN pulled down like a TRIM pin stops working when the core is off: an open EN floats, a ramp couples it high, a starved inverter can't pass EN rising, and a biased pull-down costs at least 0.1 uA.
+     - breaks the off and wake rows
+     - EN's pull-down is a diode-connected NMOS with 4 MOhm that conducts only while EN is high, its inverters take no bias from the core, and 0.2 pF on the pin holds an open EN low through supply edges.
+     - power_down at every corner: off_current_typical, off_current_hot, vref_off, wake and wake_peak at 2.7 V and 5.5 V, and open_en_typical and open_en_hot with EN open through a 1 us ramp and a 1 us step from 2.7 V to 5.5 V
+
+Later changes found while designing are in the design notes: the cascode bias referred to VSS, the weak-inversion second stage and input pair, the cascode length, the amplifier's own bias and clamp, the cascodes' Vds, and the name of the enable net.

@@ -21,6 +21,7 @@ The [datasheet](doc/datasheet.md) is written for integrators, and the [error mod
 | VDD, VSS | supply | 2.7 V to 5.5 V |
 | VREF | output | 1.235 V after trim, no DC load, drives 1 pF plus two NMOS pair gates |
 | TRIM3..TRIM0 | input | two's complement trim code c (-8 to 7), CMOS levels; 0000 is the untrimmed tap, and an open pin is pulled to 0 by 0.1 uA to 0.25 uA |
+| EN | input | enable, CMOS levels; high runs the reference, low or open switches it off to a few nA, tie to VDD to start by itself |
 
 ## Results
 

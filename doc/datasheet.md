@@ -1,6 +1,6 @@
 # Hearef datasheet
 
-Hearef is a trimmed 1.235 V bandgap voltage reference for SKY130, built on g5v0d10v5 devices for a battery and USB power-management chip. It runs from 2.7 V to 5.5 V over -40 C to 125 C, draws about 32 uA, and drives the gates and the 1 pF of the regulators and supply monitors that follow it. A 4-bit code trims VREF in 3.9 mV steps. It starts by itself from a supply ramp and has no enable.
+Hearef is a trimmed 1.235 V bandgap voltage reference for SKY130, built on g5v0d10v5 devices for a battery and USB power-management chip. It runs from 2.7 V to 5.5 V over -40 C to 125 C, draws about 32 uA, and drives the gates and the 1 pF of the regulators and supply monitors that follow it. A 4-bit code trims VREF in 3.9 mV steps. It starts by itself from a supply ramp when EN is tied to VDD, and EN low switches it off to a few nanoamps.
 
 The core is a three-branch bandgap with a 1:8 pnp_05v5 array and res_high_po resistors. A two-stage Miller amplifier holds the Q1 emitter and the top of R1 at the same voltage, and cascoded PMOS sources copy the PTAT current into the output branch, where a 16-tap R2 string and a transmission-gate tree select VREF. The PNP array, the resistor array and the amplifier's input pair with its sinks and mirror are drawn, and every figure of the whole reference below is simulated with those three leaves extracted (capacitance only) and the rest as schematics with estimated wire loads.
 
@@ -12,6 +12,7 @@ The core is a three-branch bandgap with a 1:8 pnp_05v5 array and res_high_po res
 | VSS | supply | ground, also the PNP collectors and the substrate |
 | VREF | output | 1.235 V after trim, for high-impedance loads only |
 | TRIM3..TRIM0 | input | trim code, two's complement, TRIM3 is the sign; CMOS levels referred to VDD, each pulled to 0 when open |
+| EN | input | enable, CMOS levels referred to VDD; high runs the reference, low or open switches it off |
 
 ## Operating conditions
 
@@ -22,6 +23,7 @@ The core is a three-branch bandgap with a 1:8 pnp_05v5 array and res_high_po res
 | Load on VREF | no DC current; up to 1 pF and two NMOS pair gates, as in the characterisation bench |
 | TRIM pins | held at VSS or VDD in operation; an open pin reads 0 (pull-down of 0.1 uA to 0.25 uA in the recorded `make trim_step` run on commit 79a1d86) |
 | Supply ramp | characterised with a 10 us ramp from 0 V |
+| EN | held at VSS or VDD; tied to VDD for a reference that starts by itself |
 
 Unless a figure names another run, it comes from `make datasheet` on commit 12fb72c. The process corners used throughout are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high resistor and capacitor values) and ff_hot (ff, 5.5 V, 125 C, low values), each with the supplies and temperatures its row names.
 
@@ -120,6 +122,24 @@ From a 10 us ramp VREF settles within 1% in 13.3 us to 16.3 us, and its peak sta
 ![Supply dips from 3.3 V to 1.5 V and to 0 V](plots/supply_dip.png)
 
 A dip to 0 V recovers like a power-up. A dip to 1.5 V for 20 us does not: while the supply climbs back over its 10 us edge, VREF rises 27% to 52% above its settled value for about 5 us, and it is back within 1% 11.0 us to 12.2 us after the edge began (see the limitations below). Circuits that compare against VREF should ignore it for about 15 us after the supply returns from a brown-out that stayed above about 1.5 V.
+
+## Power-down
+
+EN switches the reference on and off, and a chip whose reference must start by itself ties EN to VDD. With EN low, pg is pulled to VDD, so every source of the core and the output branch is off, and the amplifier's bias, the start-up and the bias of the trim pins stop with it, whatever the TRIM pins hold. A small switch pulls VREF to VSS. EN rising starts the reference through the same start-up as a power-up, so no sequencing is needed.
+
+EN is a CMOS input referred to VDD and takes no bias from the core, which is off while EN is low. An open EN reads low. Its pull-down is a long diode-connected NMOS in series with 4 MOhm of res_high_po, which conducts only above the diode's threshold, so it costs nothing while EN is low. While EN is high it takes 0.24 uA to 0.29 uA at 2.7 V and 0.72 uA to 0.81 uA at 5.5 V from the driver of EN, which is not part of the supply current. The pin carries 0.2 pF to VSS, so a fast supply edge can't couple an open EN high.
+
+The figures below come from `signoff sim signoff/hearef.toml power_down --corner C --out build/sim_pd_C` at tt, ss_cold and ff_hot on commit 87fe3d9. The bench turns EN off for 100 us and, later, for only 1 us, and each wake-up figure is the worse of the two and of 2.7 V and 5.5 V. The other figures are at each corner's own supply. The open EN belongs to a second reference with only 1 GOhm from EN to VSS and its TRIM pins high, whose supply ramps to 2.7 V in 1 us and steps to 5.5 V in 1 us. Its EN rose by at most 0.10 V.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Supply current with EN low, 80 us to 100 us after EN falls | at most 10 nA at tt, 1 uA at ff_hot | 0.62 nA | 0.50 nA | 2.0 nA |
+| VREF 20 us after EN falls | at most 10 mV | 0.016 mV | 0.013 mV | 0.024 mV |
+| EN rising to VREF within 1% of its final value | at most 30 us | 8.4 us | 8.4 us | 9.0 us |
+| Peak VREF above its final value after EN rises | at most 5% | 0.02% | 2.9% | 0.45% |
+| Supply current with EN open, after the ramp and the step | at most 10 nA at tt, 1 uA at ff_hot | 1.0 nA | 0.77 nA | 1.9 nA |
+
+With EN high nothing else changes. At tt, power_on, line and psrr on commit 071cab1 give the VREF and supply current of commit ef4a194, before EN was added, within 1 uV and 0.2 nA, and the same PSRR within 0.002 dB.
 
 ## Noise
 
