@@ -75,7 +75,7 @@ xmhs hold pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=7 ad=6.25 as=6.25 
 * Power-down
 * pbias at VDD turns off the bias and every copy of it. bn is held low as well, or the stored charge on
 * it keeps xmn2 conducting from pbias.
-xoffpb pbias enable VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xoffbn bn enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xoffnb nbias enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ sinks and second-stage load off
+xoffpb pbias enable VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum width, it only holds gates
+xoffbn bn enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum width, it only holds a gate
+xoffnb nbias enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum width, sinks and second-stage load off
 .ends hearef_amp_stage

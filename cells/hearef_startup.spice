@@ -46,18 +46,18 @@ xmtp preset startb pg VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps
 * an open EN high through the input PMOS.
 xenpd EN EN enpd VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long diode, conducts from about 0.5 V to 0.9 V over the corners
 xrenpd1 enpd renpd1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ 4 MOhm in all, so the pull-down takes about 0.8 uA at 5.5 V
-xrenpd2 renpd1 renpd2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrenpd3 renpd2 renpd3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrenpd4 renpd3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrenpd2 renpd1 renpd2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ same unit
+xrenpd3 renpd2 renpd3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ same unit
+xrenpd4 renpd3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ same unit
 xcen EN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, so a 1 us step to 5.5 V lifts an open EN by 0.1 V rather than 0.7 V
 
 * EN buffer, threshold 0.40 VDD to 0.46 VDD over the corners
 xenp enable_b EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, so a slow EN draws at most about 12 uA while it crosses
-xenn enable_b EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xenbp enable enable_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xenbn enable enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xenn enable_b EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ as long as xenp, which sets the threshold
+xenbp enable enable_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum width, it drives only two gates
+xenbn enable enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum width
 
 * Off state
-xoffpg pg enable VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ every source on pg off
-xoffdet det enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ startb high, preset open
+xoffpg pg enable VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum width, pg carries no current once the sources are off
+xoffdet det enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum width, holds startb high and the preset open
 .ends hearef_startup

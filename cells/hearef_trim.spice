@@ -193,7 +193,7 @@ xp_VREF_half0 half0 sel3_b VREF VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 
 * Power-down
 * The bias already stops with the core, since tap0 sets it. nbias is held low too, so no pin level can
 * open a path through the starved stages.
-xoffnb nbias enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xoffnb nbias enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum width, it only holds gates
 xoffvref VREF enable_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ long, so its leakage at 125 C is far below the 30 nA of one trim step
 
 .ends hearef_trim
