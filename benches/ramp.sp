@@ -19,7 +19,10 @@ rtrim3 trim_drive trim3 1k
 * The ramp time, read back by the control section
 vramp ramp_value 0 {ramp}
 
-xdut vdd_pin 0 vref trim0 trim1 trim2 trim3 hearef
+* EN held high through 1 kOhm
+ren supply en 1k
+
+xdut vdd_pin 0 vref trim0 trim1 trim2 trim3 en hearef
 xload vref supply 0 hearef_next_stage
 
 .control

@@ -24,7 +24,10 @@ rtrim3 trim_drive trim3 1k
 * The edge, read back by the control section
 vedge edge_value 0 {edge}
 
-xdut vdd_pin 0 vref trim0 trim1 trim2 trim3 hearef
+* EN held high through 1 kOhm
+ren supply en 1k
+
+xdut vdd_pin 0 vref trim0 trim1 trim2 trim3 en hearef
 xload vref supply 0 hearef_next_stage
 
 .control

@@ -149,18 +149,18 @@ def control_block(*commands: str) -> str:
 # The Python decks place hearef and hearef_amp only here, so a change of their ports is one line each.
 
 def reference_instance() -> str:
-    return "xdut vdd 0 vref trim0 trim1 trim2 trim3 hearef"
+    return "xdut vdd 0 vref trim0 trim1 trim2 trim3 en hearef"
 
 
 def amplifier_instance(inn: str, inp: str, out: str) -> str:
-    return f"xamp vdd 0 {inn} {inp} {out} startb ready hearef_amp"
+    return f"xamp vdd 0 {inn} {inp} {out} startb ready vdd 0 hearef_amp"
 
 
 def reference_circuit(supply: str, pins: list[str]) -> str:
     lines = [f"vsupply supply 0 {supply}", "rsupply supply vdd_sense 1", "vmeter vdd_sense vdd 0"]
     for pin, source in enumerate(pins):
         lines += [f"vtrim{pin} trim{pin}_drive 0 {source}", f"rtrim{pin} trim{pin}_drive trim{pin} 1k"]
-    lines += [reference_instance(), "xnext vref supply 0 hearef_next_stage"]
+    lines += ["ren supply en 1k", reference_instance(), "xnext vref supply 0 hearef_next_stage"]
     return "\n".join(lines)
 
 
