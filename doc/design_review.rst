@@ -138,6 +138,66 @@ Review of the plan for the corners, the drawn core and the model
      - Rows on corner-free figures: exp(delta V_BE / phiT), R2/R1 at tap8 and the pair's offset sigma.
      - pnp_ratio, r2_r1_ratio and pair_offset in ``signoff/hearef_core.toml``; fault_layout
 
+Review of the built specification
+---------------------------------
+
+The built specification was reviewed by rerunning its decks with the waveforms kept, by supply ramps, dips and steps that no bench ran, by 50 samples outside CI's seeds, by an RC extraction of the resistor array, by applying each planted fault, and by a fresh clone. "The whole run" below is ``signoff run signoff/hearef.toml`` at commit 2d4ba22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - Below about 2.2 V the clamp's PMOS follower could not turn the second stage on, the sink pulled pg down, and every slow power-up and brown-out overshot: +25.9% on a 100 us ramp at ss_cold, +91% on the return from a dip to 1.5 V with 1 us edges.
+     - breaks the chip's regulators and monitors
+     - The clamp pulls out1 down through an inverter and an NMOS and holds the second stage near 80% of its sink, so the loop cannot wind pg up while the core lacks headroom. The preset diode is switched at its source. The core cascodes sit on a low tap of the pcas string and the output cascode on its top. A 10 pF filter sits on ntop.
+     - project rows ramp_peak (100 us ramps at 2.7 V and 5.5 V), ramp_peak_slow (1 ms to 2.7 V) and dip_peak (dips to 2.0 V, 1.5 V, 1.0 V and 0 V, 1 us and 10 us edges) at every corner, in the whole run; the design note on supply dips and ramps
+   * - 18
+     - A supply step from 5.5 V to 2.7 V and back with 1 us edges moved VREF by -6.3% and +5.8% at ff_hot, and the supply-step deck never ran under signoff.
+     - a supply monitor trips on a USB attach or detach
+     - The deck starts from {vdd}, and the ntop filter halves the excursion.
+     - project row step_error at every corner and at 2.7 V and 5.5 V, in the whole run
+   * - 19
+     - At ss_cold and 2.7 V the amplifier's Vgs/R bias kept 17 mV and 14 mV of Vds - Vdsat on two devices.
+     - a row one step from failing at the supply floor
+     - The bias's NMOS pair is wide and near weak inversion and the cascode-bias resistor is longer.
+     - ``make headroom`` (Vds - Vdsat of every device at 2.7 V, recorded; the clamp replica and the start-up's sense copy, which compare currents, are left out); project row supply_floor on the extracted leaves (finding 25)
+   * - 20
+     - R1's units were wired through thinner metal than R2's, so the RC-extracted R2/R1 read 9.35 against 9.45 to 9.55, and metal's temperature coefficient added drift.
+     - hidden accuracy and drift error
+     - Every unit carries the same via arrays and metal. The resistor leaf is RC-extracted in both configurations.
+     - r2_r1_ratio on the RC extraction (``signoff/hearef_core.toml``); fault_layout still caught; the design note on resistor wiring
+   * - 21
+     - The pair leaf's row judged only the offset sigma, so an open mirror drain (mean 3.43 mV) and swapped inputs passed.
+     - a layout slip that the leaf's row can't see
+     - The bench prints the mean offset and the gain's sign. The sinks and mirror were enlarged for about 0.4 mV of sigma.
+     - pair_offset_mean and pair_gain_sign in ``signoff/hearef_core.toml``; fault_layout_mirror and fault_layout_pair; the design note on the pair's rows
+   * - 22
+     - Supply current was 32.4 uA at typical and 39.98 uA at ff_hot, 5.5 V. The start-up's pull-up and sense copy drew more as VDD rose.
+     - margin below the 30% asked
+     - Lower bias currents, a pull-up that mostly switches off after release, and 8 MOhm under the sense copy once released.
+     - project rows supply_current_margin (28 uA at typical) and supply_current_corners (40 uA at every corner, 2.7 V and 5.5 V), in the whole run; the design note on supply current
+   * - 23
+     - Microvolt steps in the error model were ngspice tolerance errors, one model test compared the search with itself, and the block noise at ss_cold and ff_hot used gains at 27 C. The datasheet lacked several figures.
+     - figures an integrator needs, and a test that can't fail
+     - Tight DC tolerances in the block decks and the model's sweep, known-answer tests, noise and gains at one temperature.
+     - ``tests/test_model.py`` and ``tests/test_trim.py``; model at tt, ss_cold and ff_hot; the datasheet items still missing are listed in ``signoff/pending``
+   * - 24
+     - On a fresh clone ``make`` failed, because the layout keys need the GDS.
+     - a new user can't run the main job
+     - ``make`` and ``make test`` install what is missing and build the layouts first.
+     - ``make`` in a fresh clone with an empty HOME; .ci/run in a clean clone
+   * - 30
+     - The trim bench stopped any deck after 300 s of wall clock, so a busy machine failed CI.
+     - CI fails on a busy or smaller machine
+     - No limit in seconds in the project's benches. signoff's own time-out bounds a run.
+     - ``tests/test_trim.py`` (no time-out is passed to a deck); .ci/run in a clean clone
+
 Review of the plan for transits, power-down and the whole block
 ---------------------------------------------------------------
 
@@ -150,6 +210,11 @@ Review of the plan for transits, power-down and the whole block
      - Severity
      - Fix
      - Test or run
+   * - 25
+     - A row holding VREF at 2.5 V against 2.7 V can't see a starved bias, because every amplifier current is a copy of one bias and VREF rests on their ratios.
+     - a row that can't fail
+     - The line bench prints the supply current's change from 2.7 V to 2.6 V.
+     - project row supply_floor, within 1% at every corner and at -40 C and 125 C, in the whole run
    * - 26
      - A power-down fault that leaves one branch without its switch is not caught, because every branch's gate is on pg or the amplifier's bias, which the switches already turn off.
      - a planted case that can't be caught
@@ -160,5 +225,15 @@ Review of the plan for transits, power-down and the whole block
      - breaks the off and wake rows
      - EN's pull-down is a diode-connected NMOS with 4 MOhm that conducts only while EN is high, its inverters take no bias from the core, and 0.2 pF on the pin holds an open EN low through supply edges.
      - power_down at every corner: off_current_typical, off_current_hot, vref_off, wake and wake_peak at 2.7 V and 5.5 V, and open_en_typical and open_en_hot with EN open through a 1 us ramp and a 1 us step from 2.7 V to 5.5 V
+   * - 28
+     - A top-level wiring fault is either LVS's own or caught by nothing.
+     - a planted case that catches nothing new
+     - Two taps crossed in both the top netlist and its layout script, caught by trim_step_min.
+     - pending with the drawing of the whole block (``signoff/pending``)
+   * - 29
+     - 1 ms ramps at every corner and supply end would add about 35 CPU-minutes.
+     - CI time
+     - 1 ms ramps at 2.7 V only, with a time step that follows the ramp.
+     - ramp_peak_slow; .ci/run in a clean clone, timed in the README
 
-Later changes found while designing are in the design notes: the cascode bias referred to VSS, the weak-inversion second stage and input pair, the cascode length, the amplifier's own bias and clamp, the cascodes' Vds, and the name of the enable net.
+Later changes found while designing are in the design notes: the cascode bias referred to VSS, the weak-inversion second stage and input pair, the cascode length, the amplifier's own bias and clamp, the cascodes' Vds, the name of the enable net, the supply dips and ramps, and the supply current.
