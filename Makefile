@@ -70,9 +70,9 @@ signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config; done
 
 # Recorded runs outside CI, at the three corners
-records: veb noise trim_tree trim_step headroom
+records: veb noise trim_tree trim_step headroom output
 
-veb noise trim_tree trim_step: layout
+veb noise trim_tree trim_step output: layout
 	@mkdir -p $(RECORDS)
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/hearef.toml $@ --corner $$corner --out build/sim_$@_$$corner; \

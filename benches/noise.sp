@@ -1,4 +1,4 @@
-* Hearef output noise at code 0000, read at tap8 and at VREF
+* Hearef output noise at code 0000, read at tap8 and at VREF, from 10 Hz to 100 kHz and from 0.1 Hz to 10 Hz
 
 .include hearef_cells.spice
 
@@ -37,6 +37,17 @@ if (current_ua > 10) & (vref_op > 1.0) & (vref_op < 1.5) & (det_op < 0.5)
   echo "noise_vref_uv = $&noise_vref_uv"
   setplot noise3
   display
+
+* Low band, its own sweep so that the 10 Hz to 100 kHz figures keep their points. The kit gives
+* res_high_po no 1/f noise, so these figures are a lower bound.
+  noise v(xdut.tap8) vsupply dec 10 0.1 10
+  setplot noise6
+  let noise_low_tap8_uv = onoise_total * 1e6
+  echo "noise_low_tap8_uv = $&noise_low_tap8_uv"
+  noise v(vref) vsupply dec 10 0.1 10
+  setplot noise8
+  let noise_low_vref_uv = onoise_total * 1e6
+  echo "noise_low_vref_uv = $&noise_low_vref_uv"
 else
   echo "hearef is not in its working state: current $&current_ua uA, VREF $&vref_op V, start-up gate $&det_op V"
 end
