@@ -19,6 +19,25 @@ PNG_MAGIC = b"\x89PNG\r\n\x1a\n"
 VREF_SAMPLES = [1.2351, 1.2363, 1.2349, 1.2338, 1.2369]
 TC_SAMPLES = [21.5, 20.9, 41.1, 26.9, 29.5]
 MODEL_TC_SAMPLES = [24.0, 22.5, 38.0, 30.1, 27.7]
+BOUNDS = {
+    "vref_typical": "at least 1.2165, at most 1.2535",
+    "tc_trimmed": "at most 70",
+    "line_regulation": "at most 5",
+    "psrr_1k": "at least 50",
+    "psrr_100k": "at least 30",
+    "phase_margin": "at least 50",
+    "startup": "at most 50",
+    "startup_peak": "at most 5",
+    "supply_current_margin": "at most 28",
+    "supply_current_corners": "at most 40",
+    "dip_peak": "at most 5",
+    "ramp_peak": "at most 5",
+    "ramp_peak_slow": "at most 5",
+    "trim_accuracy": "at least 1.22265, at most 1.24735",
+    "tc_trimmed_samples": "at most 70",
+    "tc_trimmed_mismatch": "at most 90",
+    "model_agreement": "at most 1",
+}
 
 
 def write_table(path, names, columns):
@@ -32,12 +51,18 @@ def folder(spec, bench, where):
     return spec / bench / where.replace("=", "_").replace(" ", "_")
 
 
+def report(bounds):
+    items = [{"name": row, "status": "pass", "text": f"1.0 ({bound}) at tt"} for row, bound in bounds.items()]
+    items.append({"name": "corners", "status": "pass", "text": "tt, ss_cold, ff_hot"})
+    return {"name": "hearef", "verdict": "OPEN", "checks": {"spec": {"status": "pass", "items": items}}}
+
+
 def make_run(root, model=True, noise=True):
     """A run folder with one or three points a bench, curves of the right shape and values.csv."""
     run = root / "run"
     spec = run / "spec"
     spec.mkdir(parents=True)
-    (run / "report.json").write_text(json.dumps({"name": "hearef", "verdict": "OPEN"}))
+    (run / "report.json").write_text(json.dumps(report(BOUNDS)))
     (run / "commit.txt").write_text("3778325 plus uncommitted changes\n")
     rows = []
 
@@ -78,11 +103,21 @@ def make_run(root, model=True, noise=True):
                     [time, 1.234 * (1 - np.exp(-time / 10e-6)), 32e-6 * (1 - np.exp(-time / 5e-6))])
 
     time = np.linspace(0, 400e-6, 401)
-    for corner in CORNERS:
-        where = f"{corner} vdd=3.3"
-        rows.append(["dip_peak", where, 30.0, "%"])
-        write_table(folder(spec, "supply_dip", where) / "supply_dip.txt", ["time", "v(vref)", "v(supply)"],
-                    [time, np.full_like(time, 1.234), np.where((time > 100e-6) & (time < 130e-6), 1.5, 3.3)])
+    for index, corner in enumerate(CORNERS):
+        for edge in ("1u", "10u"):
+            where = f"{corner} edge={edge}"
+            rows.append(["dip_peak", where, 3.0 + index, "%"])
+            write_table(folder(spec, "supply_dip", where) / "supply_dip.txt", ["time", "v(vref)", "v(supply)"],
+                        [time, np.full_like(time, 1.234), np.where((time > 100e-6) & (time < 130e-6), 1.5, 3.3)])
+
+    for row, ramp, supplies in (("ramp_peak", "100u", (2.7, 5.5)), ("ramp_peak_slow", "1m", (2.7,))):
+        time = np.linspace(0, float(ramp.replace("u", "e-6").replace("m", "e-3")) + 60e-6, 201)
+        for index, corner in enumerate(CORNERS):
+            for vdd in supplies:
+                where = f"{corner} vdd={vdd} ramp={ramp}"
+                rows.append([row, where, 0.5 + index, "%"])
+                write_table(folder(spec, "ramp", where) / "ramp.txt", ["time", "v(vref)", "v(supply)"],
+                            [time, 1.234 * (1 - np.exp(-time / 20e-6)), np.minimum(time / time[-1] * 1.2, 1) * vdd])
 
     rows += [["trim_accuracy", f"tt vdd=3.3 sample {number}", value, "V"] for number, value in enumerate(VREF_SAMPLES, 1)]
     rows += [["tc_trimmed_samples", f"tt vdd=3.3 sample {number}", value, "ppm/C"]
@@ -109,6 +144,10 @@ def make_run(root, model=True, noise=True):
 
 def draw(run, out, *extra):
     return plots.main(["--run", str(run), "--out", str(out), *extra])
+
+
+def limits_of(run):
+    return plots.read_limits(json.loads((run / "report.json").read_text()))
 
 
 # Whole runs
@@ -222,7 +261,7 @@ def test_samples_are_read_exactly(tmp_path):
     vref, unit = plots.sample_values(values, "trim_accuracy")
     assert unit == "V"
     assert vref.tolist() == VREF_SAMPLES
-    plot = plots.read_samples(run / "spec", values)
+    plot = plots.read_samples(run / "spec", values, limits_of(run))
     assert plot.data["tc"].tolist() == TC_SAMPLES
     assert plot.data["model"].tolist() == MODEL_TC_SAMPLES
 
@@ -280,3 +319,123 @@ def test_missing_noise_fails_when_asked(tmp_path, capsys):
     run = make_run(tmp_path, noise=False)
     error = fails(run, tmp_path, capsys, "--plots", "tc,noise")
     assert "noise: " in error and "noise_density.txt is missing" in error
+
+
+# Limits
+
+def test_limits_are_read_from_the_report():
+    limits = plots.read_limits(report({
+        "psrr_1k": "at least 50",
+        "startup": "at most 50",
+        "trim_accuracy": "at least 1.22265, at most 1.24735",
+    }))
+    assert limits["psrr_1k"] == plots.Limit("psrr_1k", 50.0, None)
+    assert limits["startup"] == plots.Limit("startup", None, 50.0)
+    assert limits["trim_accuracy"] == plots.Limit("trim_accuracy", 1.22265, 1.24735)
+    assert "corners" not in limits
+
+
+def test_signoff_item_text_is_read():
+    text = {"checks": {"spec": {"items": [
+        {"name": "psrr_1k", "text": "72.8 dB (at least 50) at ff_hot vdd=2.7; 9 values from 72.8 to 76"},
+        {"name": "untrimmed_sigma", "text": "0.0056 V at tt vdd=3.3, sigma of 30 samples"},
+        {"name": "pair_offset_mean", "text": "-0.16 mV (at least -0.5, at most 0.5) at tt vdd=3.3, mean of 30 samples"},
+    ]}}}
+    limits = plots.read_limits(text)
+    assert limits == {"psrr_1k": plots.Limit("psrr_1k", 50.0, None),
+                      "pair_offset_mean": plots.Limit("pair_offset_mean", -0.5, 0.5)}
+
+
+@pytest.mark.parametrize("bound, message", [
+    ("at least fifty", "not a number"),
+    ("at least nan", "the bound nan"),
+], ids=["word", "nan"])
+def test_garbled_limit_fails(tmp_path, capsys, bound, message):
+    run = make_run(tmp_path)
+    (run / "report.json").write_text(json.dumps(report(BOUNDS | {"phase_margin": bound})))
+    assert message in fails(run, tmp_path, capsys, "--plots", "loop")
+
+
+def test_report_without_spec_items_fails(tmp_path, capsys):
+    run = make_run(tmp_path)
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+    assert "no items of the spec check" in fails(run, tmp_path, capsys, "--plots", "loop")
+
+
+def test_missing_limit_fails(tmp_path, capsys):
+    run = make_run(tmp_path)
+    bounds = {row: bound for row, bound in BOUNDS.items() if row != "phase_margin"}
+    (run / "report.json").write_text(json.dumps(report(bounds)))
+    assert "judges no row phase_margin" in fails(run, tmp_path, capsys, "--plots", "loop")
+
+
+def test_limit_on_the_wrong_side_fails(tmp_path, capsys):
+    run = make_run(tmp_path)
+    (run / "report.json").write_text(json.dumps(report(BOUNDS | {"phase_margin": "at most 50"})))
+    assert "phase_margin with no 'at least' bound" in fails(run, tmp_path, capsys, "--plots", "loop")
+
+
+def drawn(run, tmp_path, name):
+    values = plots.read_values(run / "spec" / "values.csv")
+    plot = plots.READERS[name](run / "spec", values, limits_of(run))
+    found = plot.draw(plot.data, tmp_path / f"{name}.png")
+    return found["limits"] if name == "samples" else found
+
+
+def test_every_plot_but_noise_draws_a_labelled_dashed_limit(tmp_path):
+    run = make_run(tmp_path)
+    for name in plots.READERS:
+        found = drawn(run, tmp_path, name)
+        if name == "noise":
+            assert found == []
+            continue
+        assert found, name
+        assert any(label and not label.startswith("_") for _, label, _, _ in found), name
+
+
+def test_limit_lines_sit_at_the_bounds(tmp_path):
+    run = make_run(tmp_path)
+    loop = drawn(run, tmp_path, "loop")
+    assert loop == [(1, "phase_margin: at least 50 deg", (0, 1), (-130.0, -130.0))]
+
+    model = drawn(run, tmp_path, "model")
+    assert sorted(line[3][0] for line in model) == [-1.0, 1.0]
+
+    power_on = {label: (panel, x, y) for panel, label, x, y in drawn(run, tmp_path, "power_on")}
+    assert power_on["startup: settled within 50 µs"] == (0, (50.0, 50.0), (0, 1))
+    assert power_on["supply_current_margin: at most 28 µA at 3.3 V"][2] == (28.0, 28.0)
+    assert power_on["supply_current_corners: at most 40 µA"][2] == (40.0, 40.0)
+    peak = power_on["startup_peak: at most 5% above settled"][2][0]
+    assert peak == pytest.approx(1.05 * 1.234, rel=1e-4)
+
+    psrr = {label: (x, y) for _, label, x, y in drawn(run, tmp_path, "psrr")}
+    x, y = psrr["psrr_1k: at least 50 dB at 1 kHz"]
+    assert y == (50.0, 50.0) and x[0] < 1e3 < x[1]
+
+    samples = sorted((panel, x[0]) for panel, _, x, _ in drawn(run, tmp_path, "samples"))
+    assert samples == [(0, 1.22265), (0, 1.24735), (1, 70.0), (1, 90.0)]
+
+    # 70 ppm/C of VREF at 27 C over the 165 C of the range
+    tc = drawn(run, tmp_path, "tc")
+    vref_room = 1.235 - 2e-7 * (27 - 40) ** 2
+    assert tc[0][3][0] == pytest.approx(70e-6 * vref_room * 165 * 1e3, rel=1e-3)
+
+
+def test_ramp_rows_share_one_line(tmp_path):
+    run = make_run(tmp_path)
+    ramp = drawn(run, tmp_path, "ramp")
+    assert [label for _, label, _, _ in ramp] == ["ramp_peak and ramp_peak_slow: at most 5% above settled"]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_typical_and_highest_point_chosen(order):
+    found = [plots.Value("dip_peak", where, value, "%") for where, value in
+             (("tt edge=1u", 3.0), ("tt edge=10u", 3.5), ("ss_cold edge=1u", 4.2), ("ff_hot edge=10u", 4.9))][::order]
+    chosen = plots.typical_and_worst(found)
+    assert sorted(value.where for value in chosen[:2]) == ["tt edge=10u", "tt edge=1u"]
+    assert [value.where for value in chosen[2:]] == ["ff_hot edge=10u"]
+
+
+def test_typical_point_that_is_highest_is_drawn_once():
+    found = [plots.Value("dip_peak", "tt edge=1u", 9.0, "%"), plots.Value("dip_peak", "ff_hot edge=1u", 2.0, "%")]
+    assert [value.where for value in plots.typical_and_worst(found)] == ["tt edge=1u"]
