@@ -20,6 +20,10 @@ ren supply en 1k
 xdut vdd_pin 0 vref trim0 trim1 trim2 trim3 en hearef
 xload vref supply 0 hearef_next_stage
 
+* ngspice's default tolerances let the sweep accept points up to 0.9 V off the working state at tt, -40 C
+* (a slow transient ramp over the same range moves VREF 0.15 mV), so the deck tightens them.
+.options reltol=1e-6 vntol=1e-9
+
 .control
 save v(vref) i(vmeter) v(xdut.xstartup.det)
 tran 50n 100u

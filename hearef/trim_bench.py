@@ -29,7 +29,10 @@ TAP_NODES = " ".join(f"tap{tap}" for tap in range(len(trim.CODES)))
 SEARCH_TEMP_C = 27.0
 RAMP_S = 10e-6
 POWER_UP_S = 50e-6
-SLOT_S = 8e-6
+# The 10 pF filter on ntop, through the output string, settles the step from 0111 to 1000 with a time
+# constant of about 1.6 us at tt and 2.1 us at ss_cold, so a slot of 8 us left 0.23 mV of drift in its
+# last 2 us; 12 us leaves about 0.04 mV.
+SLOT_S = 12e-6
 EDGE_S = 20e-9
 READ_MARGIN_S = 100e-9
 FLAT_WINDOW_S = 2e-6
