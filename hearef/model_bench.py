@@ -21,7 +21,7 @@ import numpy as np
 from hearef import model, noise, trim
 from hearef.trim_bench import (AMP_PARENT, CORE_PARENT, DC_OPTIONS, TAP_NODES, BenchError, Settings,
                                amplifier_instance, block_includes, column, control_block, input_error,
-                               read_bench_table, run_command_bench, run_deck, tc_deck, tc_sweep)
+                               read_bench_table, run_command_bench, run_deck, tc_deck, tc_sweep, tc_table)
 
 TEMP_STEP_C = 5
 CURRENTS_A = (1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8.5e-6)
@@ -246,8 +246,8 @@ def characterise(run: Settings, temps: np.ndarray) -> model.Model:
 
 
 def transistor_sweep(run: Settings) -> list[tuple[float, float]]:
-    run_deck(run, "tc", tc_deck(run, 0))
-    return tc_sweep(trim.read_table(run.folder / "tc.txt"))
+    text = run_deck(run, "tc", tc_deck(run, 0))
+    return tc_sweep(read_bench_table(tc_table(run, text)))
 
 
 def write_sweep(path: Path, points: list[model.Point], code: int, transistors: list[tuple[float, float]]) -> None:

@@ -1,7 +1,8 @@
 """Trim search, code steps and trimmed temperature coefficient of Hearef, run as a signoff command bench.
 
 One transient deck powers the reference at 27 C and steps the trim pins through
-all 16 codes, and one DC deck sweeps temperature at the chosen code. The search
+all 16 codes, and one deck solves the operating point at each temperature of the
+range at the chosen code. The search
 also gives the step between successive codes and the amplifier's input error.
 Figures are printed only when every slot and every temperature point shows a
 working reference.
@@ -28,7 +29,9 @@ TAP_NODES = " ".join(f"tap{tap}" for tap in range(len(trim.CODES)))
 
 SEARCH_TEMP_C = 27.0
 RAMP_S = 10e-6
-POWER_UP_S = 50e-6
+# Code 0 is read at the end of the power-up, which settles to 1% in up to 38 us at ss_cold and then needs
+# a few more time constants of the ntop filter to meet the flat test below.
+POWER_UP_S = 70e-6
 # The 10 pF filter on ntop, through the output string, settles the step from 0111 to 1000 with a time
 # constant of about 1.6 us at tt and 2.1 us at ss_cold, so a slot of 8 us left 0.23 mV of drift in its
 # last 2 us; 12 us leaves about 0.04 mV.
@@ -50,6 +53,7 @@ SLOT_CODES = tuple(trim.bits_to_code(format(word, "04b")) for word in range(16))
 # ngspice's default tolerances leave steps of about 20 uV in a DC temperature sweep,
 # where the iteration count changes from one point to the next.
 DC_OPTIONS = ".options reltol=1e-6 vntol=1e-9"
+TC_POINT = re.compile(r"^tc_point (\S+) (\S+) (\S+)$", re.MULTILINE)
 
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 
@@ -184,14 +188,43 @@ def search_deck(run: Settings, schedule: list[Slot]) -> str:
 def tc_deck(run: Settings, code: int) -> str:
     levels = [f"{trim.pin_level(code, pin) * run.vdd:g}" for pin in range(4)]
     low, high = trim.TEMP_RANGE_C
+    temps = " ".join(f"{temp:g}" for temp in np.arange(low, high + TC_STEP_C / 2, TC_STEP_C))
+    # A .dc sweep of temperature carries each point from the last, and here Newton fails from the last
+    # point at every step; the gmin stepping that follows lands on states far from the working one (VREF
+    # 0.15 V to 2.5 V from 10 C up at ss_cold). A fresh operating point at each temperature finds the
+    # working state, and every point is still checked for it.
+    # The trim leaf's logic runs on starved inverters, whose outputs are held by very small currents, and a
+    # fresh operating point can leave them between the rails (VREF 0.29 V at -40 C in one sample at ss_cold).
+    # A nodeset puts each at the level that the code gives it, and the start-up released.
+    high = f"{run.vdd:g}"
+    guesses = ["v(xdut.xstartup.det)=0", f"v(xdut.startb)={high}"]
+    for pin in range(4):
+        level = trim.pin_level(code, pin)
+        on, off = (high, "0") if level else ("0", high)
+        guesses += [f"v(xdut.xtrim.sel{pin})={on}", f"v(xdut.xtrim.sel{pin}_b)={off}",
+                    f"v(xdut.xtrim.trim{pin}_n)={off}", f"v(xdut.xtrim.trim{pin}_p)={on}"]
     return f"""* Hearef VREF over temperature at code {code} ({trim.code_to_bits(code)}), corner {run.corner}
 {reference_includes(run)}
 .temp {SEARCH_TEMP_C:g}
 {DC_OPTIONS}
+.nodeset {" ".join(guesses)}
 
 {reference_circuit(f"{run.vdd:g}", levels)}
 
-{control_block("save v(vref) i(vmeter)", f"dc temp {low:g} {high:g} {TC_STEP_C:g}", "wrdata tc.txt v(vref) i(vmeter)")}"""
+{control_block(f"foreach celsius {temps}", "  option temp=$celsius", "  op", "  let point_vref = v(vref)",
+              "  let point_current = i(vmeter)", '  echo "tc_point $celsius $&point_vref $&point_current"', "  destroy",
+              "end")}"""
+
+
+def tc_table(run: Settings, text: str) -> Path:
+    """The tc deck's printed points as a table like wrdata's, in the run folder."""
+    points = TC_POINT.findall(text)
+    if not points:
+        raise BenchError(f"the tc deck printed no temperature point (see {run.folder / 'tc'}.log)")
+    path = run.folder / "tc.txt"
+    lines = ["# written by trim_bench from the tc deck's printout", "temp-sweep v(vref) i(vmeter)"]
+    path.write_text("\n".join(lines + [" ".join(point) for point in points]) + "\n")
+    return path
 
 
 # Running and logs
@@ -325,8 +358,8 @@ def measure(run: Settings) -> dict[str, float]:
     code = trim.choose_code(readings.items())
     step_min, step_max = trim.step_range(readings.items())
 
-    run_deck(run, "tc", tc_deck(run, code))
-    sweep = tc_sweep(trim.read_table(run.folder / "tc.txt"))
+    text = run_deck(run, "tc", tc_deck(run, code))
+    sweep = tc_sweep(read_bench_table(tc_table(run, text)))
     tc_ppm = trim.box_tc_ppm(sweep)
 
     # Both decks hold the same circuit and seed, so a DC point far from the
