@@ -17,7 +17,8 @@ xbias_n nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=
 * A driver moves its gates at about I, so the 16 gates of a TRIM0 driver take 0.5 us to 0.7 us
 * (10% to 90%). Drivers pull up at 1.25 I, so a rising gate leads the falling one and the new path
 * conducts before the old one opens. Both measures keep VREF from moving the wrong way at a code step
-* (under 0.5 mV for 1000 to 0111 and back in trim_step, where direct pin drive gave 6.8 mV at ff_hot).
+* (within 0.3 mV at tt and ff_hot and 1.5 mV at ss_cold for 1000 to 0111 and back in trim_step, where direct pin
+* drive gave 6.8 mV at ff_hot).
 * TRIM1 to TRIM3 repeat the TRIM0 sizes.
 
 * TRIM0 input

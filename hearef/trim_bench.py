@@ -54,6 +54,10 @@ SLOT_CODES = tuple(trim.bits_to_code(format(word, "04b")) for word in range(16))
 # where the iteration count changes from one point to the next.
 DC_OPTIONS = ".options reltol=1e-6 vntol=1e-9"
 TC_POINT = re.compile(r"^tc_point (\S+) (\S+) (\S+)$", re.MULTILINE)
+TC_RESCUED = re.compile(r"^tc_rescued (\S+)$", re.MULTILINE)
+# A transient from a hold state releases within about 20 us (17 us at tt, -25 C) and settles long before 150 us.
+RESCUE_S = 150e-6
+RESCUE_READ_S = 10e-6
 
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 
@@ -189,10 +193,13 @@ def tc_deck(run: Settings, code: int) -> str:
     levels = [f"{trim.pin_level(code, pin) * run.vdd:g}" for pin in range(4)]
     low, high = trim.TEMP_RANGE_C
     temps = " ".join(f"{temp:g}" for temp in np.arange(low, high + TC_STEP_C / 2, TC_STEP_C))
+    low_v, high_v = trim.VREF_WINDOW_V
     # A .dc sweep of temperature carries each point from the last, and here Newton fails from the last
     # point at every step; the gmin stepping that follows lands on states far from the working one (VREF
     # 0.15 V to 2.5 V from 10 C up at ss_cold). A fresh operating point at each temperature finds the
-    # working state, and every point is still checked for it.
+    # working state at almost every point. Where it does not (VREF 0.25 V with the start-up holding, at -25 C in one
+    # sample at tt), the point is read at the end of a transient that starts from that operating point, as a
+    # power-up does from its hold; the bench reports each such point, and every point is still checked.
     # The trim leaf's logic runs on starved inverters, whose outputs are held by very small currents, and a
     # fresh operating point can leave them between the rails (VREF 0.29 V at -40 C in one sample at ss_cold).
     # A nodeset puts each at the level that the code gives it, and the start-up released.
@@ -212,13 +219,22 @@ def tc_deck(run: Settings, code: int) -> str:
 {reference_circuit(f"{run.vdd:g}", levels)}
 
 {control_block(f"foreach celsius {temps}", "  option temp=$celsius", "  op", "  let point_vref = v(vref)",
-              "  let point_current = i(vmeter)", '  echo "tc_point $celsius $&point_vref $&point_current"', "  destroy",
-              "end")}"""
+              "  let point_current = i(vmeter)", "  let point_gate = v(xdut.xstartup.det)",
+              f"  if (point_vref > {low_v:g}) & (point_vref < {high_v:g}) & (point_gate < 0.5)",
+              '    echo "tc_point $celsius $&point_vref $&point_current"', "    destroy", "  else",
+              "    destroy", f"    tran 100n {_us(RESCUE_S)}",
+              f"    meas tran rescued_vref avg v(vref) from={_us(RESCUE_S - RESCUE_READ_S)} to={_us(RESCUE_S)}",
+              f"    meas tran rescued_current avg i(vmeter) from={_us(RESCUE_S - RESCUE_READ_S)} to={_us(RESCUE_S)}",
+              '    echo "tc_rescued $celsius"', '    echo "tc_point $celsius $&rescued_vref $&rescued_current"',
+              "    destroy", "  end", "end")}"""
 
 
 def tc_table(run: Settings, text: str) -> Path:
     """The tc deck's printed points as a table like wrdata's, in the run folder."""
     points = TC_POINT.findall(text)
+    for celsius in TC_RESCUED.findall(text):
+        print(f"trim_bench: at {celsius} C the operating point was not the working state; "
+              f"VREF is read after {RESCUE_S * 1e6:g} us of transient from it", file=sys.stderr)
     if not points:
         raise BenchError(f"the tc deck printed no temperature point (see {run.folder / 'tc'}.log)")
     path = run.folder / "tc.txt"
