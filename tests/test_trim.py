@@ -420,3 +420,24 @@ def test_deck_has_no_limit_in_seconds(tmp_path, monkeypatch):
     monkeypatch.setattr(trim_bench.subprocess, "run", recorded)
     trim_bench.run_deck(deck_run(tmp_path), "divider", (DECKS / "divider.sp").read_text())
     assert len(calls) == 1 and "timeout" not in calls[0]
+
+
+def test_tc_table_reads_points_and_reports_rescued(tmp_path, capsys):
+    text = ("Doing analysis at TEMP = -40.000000\ntc_point -40 1.23075 2.51572E-05\n"
+            "tc_rescued -35\ntc_point -35 1.23132 2.52472E-05\n")
+    table = trim.read_table(trim_bench.tc_table(deck_run(tmp_path), text))
+    assert table["temp-sweep"].tolist() == [-40.0, -35.0]
+    assert table["v(vref)"][1] == pytest.approx(1.23132)
+    assert "at -35 C the operating point was not the working state" in capsys.readouterr().err
+
+
+def test_tc_table_without_points_fails(tmp_path):
+    with pytest.raises(BenchError, match="printed no temperature point"):
+        trim_bench.tc_table(deck_run(tmp_path), "Doing analysis at TEMP = 27.000000\n")
+
+
+def test_tc_deck_presets_the_code_and_reads_every_temperature(tmp_path):
+    deck = trim_bench.tc_deck(deck_run(tmp_path), -1)
+    assert "v(xdut.xtrim.sel3)=3.3" in deck and "v(xdut.xtrim.sel3_b)=0" in deck
+    assert "foreach celsius -40 -35" in deck and " 125\n" in deck
+    assert "tran 100n 150u" in deck
