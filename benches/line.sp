@@ -2,9 +2,9 @@
 
 .include hearef_cells.spice
 
-* Supply through 1 Ohm: power-up to 2.7 V, down to 2.6 V, then a slow ramp to 5.5 V at 2.9 mV/us
-* (2.7 V is reached at 234.5 us)
-vsupply supply 0 pwl(0 0 10u 2.7 100u 2.7 150u 2.6 200u 2.6 1200u 5.5)
+* Supply through 1 Ohm: power-up to 2.7 V, down to 2.6 V, then a slow ramp to 5.5 V at 5.8 mV/us
+* (2.7 V is reached at 217.2 us)
+vsupply supply 0 pwl(0 0 10u 2.7 100u 2.7 150u 2.6 200u 2.6 700u 5.5)
 rsupply supply vdd_sense 1
 vmeter vdd_sense vdd_pin 0
 
@@ -23,7 +23,7 @@ xload vref supply 0 hearef_next_stage
 
 .control
 save v(vref) i(vmeter) v(xdut.xstartup.det) v(vdd_pin)
-tran 50n 1200u
+tran 50n 700u
 meas tran vref_settled avg v(vref) from=90u to=100u
 meas tran current_floor_a avg i(vmeter) from=90u to=100u
 meas tran current_below_a avg i(vmeter) from=190u to=200u
@@ -35,10 +35,10 @@ set wr_singlescale
 set wr_vecnames
 wrdata line.txt v(vdd_pin) v(vref)
 let current_ua = i(vmeter) * 1e6
-meas tran current_min min current_ua from=90u to=1200u
-meas tran det_max max v(xdut.xstartup.det) from=90u to=1200u
-meas tran vref_max max v(vref) from=234.5u to=1200u
-meas tran vref_min min v(vref) from=234.5u to=1200u
+meas tran current_min min current_ua from=90u to=700u
+meas tran det_max max v(xdut.xstartup.det) from=90u to=700u
+meas tran vref_max max v(vref) from=217.2u to=700u
+meas tran vref_min min v(vref) from=217.2u to=700u
 
 * Every current of the amplifier is a copy of one bias and VREF rests on their ratios, so a starved bias
 * below 2.7 V shows in the supply current and not in VREF.

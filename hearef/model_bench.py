@@ -14,6 +14,7 @@ import dataclasses
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -287,17 +288,23 @@ def measure(run: Settings, seed: str) -> dict[str, float]:
     stepped = model.Model(model.with_q1_xti_step(core, Q1_XTI_STEP, PNP_REFERENCE_C), sources, solved.amplifier)
     figures["tc_q1_xti_ppm"] = model.trimmed(stepped.sweep()).tc_ppm
 
-    # Nominal point: the whole reference beside the model, plain and under each named change
-    transistors = transistor_sweep(run)
+    # Nominal point: the whole reference beside the model, plain and under each named change. These are
+    # independent runs in folders of their own and the longest part of the bench, so up to four run side by
+    # side, each ngspice on one thread.
+    text = run.netlist.read_text()
+    cases = {name: with_netlist(run, name, changed_netlist(text, device, change))
+             for name, (device, change) in NAMED_CHANGES.items()}
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        plain_sweep = pool.submit(transistor_sweep, run)
+        futures = {name: (pool.submit(lambda case: characterise(case, temps).sweep(), case),
+                          pool.submit(transistor_sweep, case)) for name, case in cases.items()}
+        transistors = plain_sweep.result()
+        changed = {name: (model_run.result(), sweep_run.result()) for name, (model_run, sweep_run) in futures.items()}
     figures["agree_mv"] = model.largest_difference(model.vref_at_code(points, 0), transistors) * 1e3
     write_sweep(run.folder / "model_sweep.txt", points, result.code, transistors)
     plain_model = result.vref_untrimmed
     plain_transistors = _interpolate(transistors, room)
-    text = run.netlist.read_text()
-    for name, (device, change) in NAMED_CHANGES.items():
-        case = with_netlist(run, name, changed_netlist(text, device, change))
-        changed_points = characterise(case, temps).sweep()
-        changed_transistors = transistor_sweep(case)
+    for name, (changed_points, changed_transistors) in changed.items():
         figures[f"agree_{name}_mv"] = model.largest_difference(model.vref_at_code(changed_points, 0),
                                                                changed_transistors) * 1e3
         figures[f"shift_{name}_model_mv"] = (model.at_temperature(changed_points, 0, room) - plain_model) * 1e3

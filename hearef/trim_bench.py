@@ -53,7 +53,8 @@ SLOT_CODES = tuple(trim.bits_to_code(format(word, "04b")) for word in range(16))
 # ngspice's default tolerances leave steps of about 20 uV in a DC temperature sweep,
 # where the iteration count changes from one point to the next.
 DC_OPTIONS = ".options reltol=1e-6 vntol=1e-9"
-TC_POINT = re.compile(r"^tc_point (\S+) (\S+) (\S+)$", re.MULTILINE)
+# echo prints a vector with six digits and print with numdgt, so the values come by print.
+TC_POINT = re.compile(r"^tc_point (\S+)\s*\npoint_vref = (\S+)\s*\npoint_current = (\S+)\s*$", re.MULTILINE)
 TC_RESCUED = re.compile(r"^tc_rescued (\S+)$", re.MULTILINE)
 # A transient from a hold state releases within about 20 us (17 us at tt, -25 C) and settles long before 150 us.
 RESCUE_S = 150e-6
@@ -221,11 +222,12 @@ def tc_deck(run: Settings, code: int) -> str:
 {control_block(f"foreach celsius {temps}", "  option temp=$celsius", "  op", "  let point_vref = v(vref)",
               "  let point_current = i(vmeter)", "  let point_gate = v(xdut.xstartup.det)",
               f"  if (point_vref > {low_v:g}) & (point_vref < {high_v:g}) & (point_gate < 0.5)",
-              '    echo "tc_point $celsius $&point_vref $&point_current"', "    destroy", "  else",
+              '    echo "tc_point $celsius"', "    print point_vref", "    print point_current", "    destroy", "  else",
               "    destroy", f"    tran 100n {_us(RESCUE_S)}",
               f"    meas tran rescued_vref avg v(vref) from={_us(RESCUE_S - RESCUE_READ_S)} to={_us(RESCUE_S)}",
               f"    meas tran rescued_current avg i(vmeter) from={_us(RESCUE_S - RESCUE_READ_S)} to={_us(RESCUE_S)}",
-              '    echo "tc_rescued $celsius"', '    echo "tc_point $celsius $&rescued_vref $&rescued_current"',
+              '    echo "tc_rescued $celsius"', "    let point_vref = rescued_vref", "    let point_current = rescued_current",
+              '    echo "tc_point $celsius"', "    print point_vref", "    print point_current",
               "    destroy", "  end", "end")}"""
 
 

@@ -423,11 +423,12 @@ def test_deck_has_no_limit_in_seconds(tmp_path, monkeypatch):
 
 
 def test_tc_table_reads_points_and_reports_rescued(tmp_path, capsys):
-    text = ("Doing analysis at TEMP = -40.000000\ntc_point -40 1.23075 2.51572E-05\n"
-            "tc_rescued -35\ntc_point -35 1.23132 2.52472E-05\n")
+    text = ("Doing analysis at TEMP = -40.000000\ntc_point -40\npoint_vref = 1.2307512345e+00\n"
+            "point_current = 2.5157212345e-05\ntc_rescued -35\ntc_point -35\npoint_vref = 1.2313212345e+00\n"
+            "point_current = 2.5247212345e-05\n")
     table = trim.read_table(trim_bench.tc_table(deck_run(tmp_path), text))
     assert table["temp-sweep"].tolist() == [-40.0, -35.0]
-    assert table["v(vref)"][1] == pytest.approx(1.23132)
+    assert table["v(vref)"][1] == pytest.approx(1.2313212345, abs=1e-12)
     assert "at -35 C the operating point was not the working state" in capsys.readouterr().err
 
 

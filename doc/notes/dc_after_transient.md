@@ -7,5 +7,5 @@ With the power-down circuit and the resized amplifier pair, the sweep failed aga
 Cause: not found beyond this; Newton needs about 3000 iterations for a fresh operating point of the whole reference, which points at a node held only by very small conductances.
 
 Fixes:
-- The line bench no longer uses .dc. After the power-up it takes the supply down to 2.6 V and then ramps it to 5.5 V at 2.9 mV/us in the same transient, which can only carry the working state along. At ff_hot, where the old sweep worked, the ramp reads 0.077 mV of VREF change at -40 C (the sweep 0.076 mV) and 0.397 mV at 125 C (the sweep 0.338 mV, so the ramp's own motion adds at most 0.06 mV), and the same -0.2376% of supply current from 2.7 V to 2.6 V at -40 C (signoff sim line --corner ff_hot, before and after the change).
+- The line bench no longer uses .dc. After the power-up it takes the supply down to 2.6 V and then ramps it to 5.5 V in the same transient, which can only carry the working state along. At ff_hot, where the old sweep worked, a ramp at 2.9 mV/us read 0.077 mV of VREF change at -40 C (the sweep 0.076 mV) and 0.397 mV at 125 C (the sweep 0.338 mV, so the ramp's own motion adds at most 0.06 mV), and the same -0.2376% of supply current from 2.7 V to 2.6 V at -40 C (signoff sim line --corner ff_hot, before and after the change, both before the change of pcas_out). The ramp was then made twice as fast, 5.8 mV/us, to halve the bench's run time; at tt and ff_hot it reads 0.058 mV and 0.055 mV at -40 C and 0.242 mV and 0.269 mV at 125 C (signoff sim line on the tree that followed commit 277feba).
 - The trim bench solves a fresh operating point at each temperature, 5 C apart, and checks every point for the working state as before.
