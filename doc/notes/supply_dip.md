@@ -55,6 +55,16 @@ The clamp drives one NMOS on out1 from an inverter on the replica's node. In the
 - A capacitor on the inverter's output (0.2 pF and 0.5 pF) made the clamp too slow to catch a power-up, with peaks of 9.9% to 49%.
 - A clamp that mirrors the replica's shortfall onto out1 through diodes, 200 times over, started in 32 us to 35 us and kept every dip under 5%, but at ss_cold and 5.5 V the reference stayed in the start state (VREF 0.95 V), and with 400 times over it did so at ss_cold, 3.3 V.
 
+A third attempt, run with signoff sim power_on and power_down on a copy of the project, added a pull-down of pg while the start-up holds: an NMOS with det on its gate in series with a resistor to VSS, so that pg falls to the preset faster than the 20% of the sink current that the clamp leaves it, against the 7 pF Miller capacitor. It was not kept:
+
+| Pull-down | power_on settling at 2.7 V, tt / ss_cold / ff_hot | wake at 2.7 V, tt / ss_cold / ff_hot | wake peak, ss_cold 5.5 V |
+|---|---|---|---|
+| none (kept; whole run of commit d342c13) | 34.8 / 37.7 / 33.7 us | 26.6 / 27.2 / 28.8 us | 0.0001% |
+| 2 MOhm | 32.9 / 35.5 / 32.2 us | not run | not run |
+| 1 MOhm | 32.0 / 34.2 / 32.0 us | 22.5 / 21.9 / 25.2 us | 15.4% |
+
+The resistor's current grows with the supply, to about 4 uA at 5.5 V against a sink of about 4 uA, which is the likely cause of the wake peak there; that waveform was not probed. In probes of the power-up at tt and ss_cold, 2.7 V, what is left after the hold is not in the clamp: about 6 us for the 10 pF filter on ntop to charge through the output branch and settle against the 135 kOhm string (a time constant of 1.4 us to 2.1 us), and up to 4 us for the trim tree, whose drivers take their bias from tap0 and start only once ntop is near its value. Settling within 35 us and waking within 21 us, 30% inside their limits, are therefore left open with these figures.
+
 ## Result
 
 The figures are in the README and the datasheet, from the runs they name. ramp_peak, ramp_peak_slow, dip_peak and step_error are project rows at every corner.
