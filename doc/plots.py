@@ -30,6 +30,7 @@ DPI = 100
 TYPICAL = "tt vdd=3.3"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NOISE_HEADER = ["frequency_hz", "model_v_per_rthz", "transistor_v_per_rthz"]
+LINE_RAMP_FROM_S = 217.2e-6
 COMMIT = re.compile(r"[0-9a-f]{4,40}( plus uncommitted changes)?")
 SAMPLE = re.compile(r"\bsample (\d+)$")
 BOUND = re.compile(r"at (least|most) (\S+)")
@@ -296,7 +297,7 @@ def read_tc(spec, values, limits):
 
 
 def read_line(spec, values, limits):
-    plot = bench_plot(spec, "line", draw_line, points(values, "line_regulation"), ["v-sweep", "v(vref)"])
+    plot = bench_plot(spec, "line", draw_line, points(values, "line_regulation"), ["time", "v(vdd_pin)", "v(vref)"])
     high = limit(limits, "line_regulation").bound("high")
     text = f"line_regulation: at most {high:g} mV"
     plot.data["limits"] = [LimitLine(0, high * 1e3, text), LimitLine(0, -high * 1e3, "")]
@@ -506,14 +507,17 @@ def draw_tc(data, path):
 def draw_line(data, path):
     fig, (axis,) = figure()
     start = None
+    largest = 0.0
     for value, columns in data["curves"]:
-        supply, vref = columns["v-sweep"], columns["v(vref)"]
+        # The line bench's transient reaches 2.7 V on its slow ramp at LINE_RAMP_FROM_S.
+        rising = columns["time"] >= LINE_RAMP_FROM_S
+        supply, vref = columns["v(vdd_pin)"][rising], columns["v(vref)"][rising]
         start = supply[0]
         axis.plot(supply, (vref - vref[0]) * 1e6, label=label(value.where))
+        largest = max(largest, float(np.max(np.abs(vref - vref[0]))) * 1e6)
 
     # The change is tens of microvolts against a bound in millivolts, so the scale is linear up to
     # the curves and logarithmic beyond them
-    largest = max(np.max(np.abs(columns["v(vref)"] - columns["v(vref)"][0])) for _, columns in data["curves"]) * 1e6
     axis.set_yscale("symlog", linthresh=10 ** math.ceil(math.log10(max(largest, 1.0))))
     axis.set_xlabel("VDD (V)")
     axis.set_ylabel(f"VREF - VREF({start:g} V) (µV)")

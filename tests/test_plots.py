@@ -74,13 +74,15 @@ def make_run(root, model=True, noise=True):
         write_table(folder(spec, "trim", where) / "tc.txt", ["temp-sweep", "v(vref)", "i(vmeter)"],
                     [temp, vref, np.full_like(temp, 32e-6)])
 
-    supply = np.arange(2.7, 5.5001, 0.05)
+    # The line bench's transient: 2.6 V before its ramp, then 2.7 V to 5.5 V from 217.2 us to 700 us
+    time = np.linspace(0, 700e-6, 701)
+    supply = np.where(time < 217.2e-6, 2.6, 2.7 + (time - 217.2e-6) * (2.8 / 482.8e-6))
     for corner in ("tt", "ff_hot"):
         for temp_c in (-40, 125):
             where = f"{corner} temp={temp_c}"
             rows.append(["line_regulation", where, 0.05, "mV"])
-            write_table(folder(spec, "line", where) / "line.txt", ["v-sweep", "v(vref)"],
-                        [supply, 1.234 + 2e-5 * (supply - 2.7)])
+            write_table(folder(spec, "line", where) / "line.txt", ["time", "v(vdd_pin)", "v(vref)"],
+                        [time, supply, 1.234 + 2e-5 * (supply - 2.7)])
 
     frequency = np.logspace(1, 7, 61)
     for vdd, at_1k, at_100k in ((2.7, 72.8, 33.8), (3.3, 75.9, 35.9)):
