@@ -13,7 +13,7 @@ RECORDS := build/records
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all setup test unit signoff layout core_png datasheet resistors netlist records veb noise trim_tree trim_step headroom crossings clean
+.PHONY: all setup test unit signoff layout core_png datasheet resistors netlist records veb noise trim_tree trim_step headroom output crossings clean
 
 all: setup layout cells/hearef_resistors.spice
 	@mkdir -p build

@@ -181,12 +181,12 @@ The built specification was reviewed by rerunning its decks with the waveforms k
      - Supply current was 32.4 uA at typical and 39.98 uA at ff_hot, 5.5 V. The start-up's pull-up and sense copy drew more as VDD rose.
      - margin below the 30% asked
      - Lower bias currents, a pull-up that mostly switches off after release, and 8 MOhm under the sense copy once released.
-     - project rows supply_current_margin (28 uA at typical) and supply_current_corners (40 uA at every corner, 2.7 V and 5.5 V), in the whole run; the design note on supply current
+     - project rows supply_current_margin (28 uA at typical) and supply_current_corners (40 uA at every corner, 2.7 V and 5.5 V), in the whole run (26.4 uA and 31.8 uA); the design note on supply current
    * - 23
      - Microvolt steps in the error model were ngspice tolerance errors, one model test compared the search with itself, and the block noise at ss_cold and ff_hot used gains at 27 C. The datasheet lacked several figures.
      - figures an integrator needs, and a test that can't fail
      - Tight DC tolerances in the block decks and the model's sweep, known-answer tests, noise and gains at one temperature.
-     - ``tests/test_model.py`` and ``tests/test_trim.py``; model at tt, ss_cold and ff_hot; the datasheet items still missing are listed in ``signoff/pending``
+     - ``tests/test_model.py`` and ``tests/test_trim.py``; model at tt, ss_cold and ff_hot; the datasheet's sections Supply current, Output, Power-up and supply transits, Power-down and Noise, from the whole run and from ``make records``, each naming its run
    * - 24
      - On a fresh clone ``make`` failed, because the layout keys need the GDS.
      - a new user can't run the main job
@@ -236,4 +236,4 @@ Review of the plan for transits, power-down and the whole block
      - 1 ms ramps at 2.7 V only, with a time step that follows the ramp.
      - ramp_peak_slow; .ci/run in a clean clone, timed in the README
 
-Later changes found while designing are in the design notes: the cascode bias referred to VSS, the weak-inversion second stage and input pair, the cascode length, the amplifier's own bias and clamp, the cascodes' Vds, the name of the enable net, the supply dips and ramps, and the supply current.
+Later changes found while designing are in the design notes: the cascode bias referred to VSS, the weak-inversion second stage and input pair, the cascode length, the amplifier's own bias and clamp, the cascodes' Vds, the name of the enable net, the supply dips and ramps, the supply current, the DC sweeps that landed on false states (the line bench now ramps its supply in a transient, and the trim bench solves each temperature afresh), the trim search's slots, and the output cascode's bias for PSRR.

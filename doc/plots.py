@@ -31,6 +31,7 @@ TYPICAL = "tt vdd=3.3"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NOISE_HEADER = ["frequency_hz", "model_v_per_rthz", "transistor_v_per_rthz"]
 LINE_RAMP_FROM_S = 217.2e-6
+STRETCH_NOTE = re.compile(r"stretch row (\w+), [^:]*: (.*)$")
 COMMIT = re.compile(r"[0-9a-f]{4,40}( plus uncommitted changes)?")
 SAMPLE = re.compile(r"\bsample (\d+)$")
 BOUND = re.compile(r"at (least|most) (\S+)")
@@ -115,8 +116,15 @@ def read_limits(report: dict) -> dict[str, Limit]:
     try:
         items = report["checks"]["spec"]["items"]
         texts = {str(item["name"]): str(item["text"]) for item in items}
-    except (KeyError, TypeError):
+        notes = [str(note) for note in report["checks"]["spec"].get("notes", [])]
+    except (KeyError, TypeError, AttributeError):
         raise PlotError("report.json holds no items of the spec check") from None
+    # A stretch row is not an item: it stands in a note, as in
+    # "stretch row psrr_100k, met on the schematic: 34.15344 dB (at least 30) at ff_hot vdd=2.7"
+    for note in notes:
+        stretch = STRETCH_NOTE.match(note)
+        if stretch:
+            texts.setdefault(stretch.group(1), stretch.group(2))
 
     limits = {}
     for row, text in texts.items():
@@ -520,7 +528,7 @@ def draw_line(data, path):
     # the curves and logarithmic beyond them
     axis.set_yscale("symlog", linthresh=10 ** math.ceil(math.log10(max(largest, 1.0))))
     axis.set_xlabel("VDD (V)")
-    axis.set_ylabel(f"VREF - VREF({start:g} V) (µV)")
+    axis.set_ylabel(f"VREF - VREF({start:.2f} V) (µV)")
     axis.set_title("VREF over supply, untrimmed")
     return finish(fig, [axis], path, data["limits"])
 

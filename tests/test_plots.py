@@ -348,6 +348,20 @@ def test_signoff_item_text_is_read():
                       "pair_offset_mean": plots.Limit("pair_offset_mean", -0.5, 0.5)}
 
 
+def test_stretch_row_limit_is_read_from_its_note():
+    # signoff reports a stretch row in a note of the spec check, not as an item
+    text = {"checks": {"spec": {"items": [
+        {"name": "psrr_1k", "text": "59.3 dB (at least 50) at ff_hot vdd=2.7"},
+    ], "notes": [
+        "line_regulation: the bench sweeps its own supply from 2.7 V to 5.5 V at both ends of the temperature range",
+        "stretch row psrr_100k, met on the schematic: 34.15344 dB (at least 30) at ff_hot vdd=2.7; 9 values from 34.153 to 39.589",
+        "stretch row untrimmed_sigma, measured on the schematic: 0.0057379 V (no limit) at tt vdd=3.3, sigma of 30 samples",
+    ]}}}
+    limits = plots.read_limits(text)
+    assert limits == {"psrr_1k": plots.Limit("psrr_1k", 50.0, None),
+                      "psrr_100k": plots.Limit("psrr_100k", 30.0, None)}
+
+
 @pytest.mark.parametrize("bound, message", [
     ("at least fifty", "not a number"),
     ("at least nan", "the bound nan"),

@@ -25,58 +25,73 @@ The [datasheet](doc/datasheet.md) is written for integrators, and the [error mod
 
 ## Results
 
-The rows below are from `make datasheet` on commit 12fb72c, which runs `signoff run signoff/hearef.toml` (SIGNOFF OPEN, only dip_peak failing, all three planted faults caught), and from `signoff run signoff/hearef_core.toml` on the same tree (SIGNOFF PASS). The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 125 C, low R and C), with each row's own supplies and temperatures. In every row of the whole reference the three drawn leaves are the extracted netlists (capacitance only) and the other leaves are schematics with estimated wire loads, so each figure comes from a mix of extracted core and schematic. The model's rows come from the error model. .ci/run in a clean clone with an empty HOME at commit 2ada500, which adds documents and plots only, gave the same figures (pytest 184 passed, the same two verdicts, about 21 minutes).
+The rows below are from .ci/run in a clean clone of commit ffe259b with an empty HOME, which calls `make test`: pytest (216 passed), the layouts, `signoff run signoff/hearef.toml` (SIGNOFF OPEN: only the project rows startup_margin and wake_margin fail, both listed in signoff/pending; all four planted faults caught) and `signoff run signoff/hearef_core.toml` (SIGNOFF PASS). The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 125 C, low R and C), with each row's own supplies and temperatures. In every row of the whole reference the three drawn leaves are the extracted netlists (the resistor array with its wiring resistance, the others with capacitance only) and the other leaves are schematics with estimated wire loads, so each figure comes from a mix of extracted core and schematic. The model's rows come from the error model.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| VREF at code 0, typical | 1.2165 V to 1.2535 V | 1.2343 V | tt |
-| VREF at code 0, every corner, 2.7 V and 5.5 V | 1.198 V to 1.272 V | 1.2305 V | ss_cold, 2.7 V |
-| Line regulation, 2.7 V to 5.5 V | at most 5 mV | 0.072 mV | ss_cold, 125 C |
-| Temperature coefficient after trim | at most 70 ppm/C | 26.4 ppm/C | ff_hot, 3.3 V |
-| PSRR at 1 kHz | at least 50 dB | 72.8 dB | ff_hot, 2.7 V |
-| Loop phase margin, loaded | at least 50 deg | 70.8 deg | ff_hot, 3.3 V |
-| Settling to 1% from a 10 us ramp | at most 50 us | 16.3 us | tt, 2.7 V |
-| Trimmed VREF at 27 C, 30 mismatch samples | 1.22265 V to 1.24735 V | 1.2369 V (all within 1.2332 V to 1.2369 V) | tt, 3.3 V |
-| Supply current | at most 40 uA | 32.4 uA | tt |
-| Model against transistors, VREF at code 0 from -40 C to 125 C | at most 1 mV | 0.137 mV | tt |
-| Untrimmed VREF sigma (reported) | none | 5.6 mV | tt, 30 samples |
-| Trimmed temperature coefficient across mismatch (stretch, model) | at most 90 ppm/C | 49.2 ppm/C (30 samples, mean 32.3 ppm/C) | tt, 3.3 V |
-| PSRR at 100 kHz (stretch) | at least 30 dB | 33.8 dB | ff_hot, 2.7 V |
-| Code 0 within 2 mV of 1.235 V (project row) | 1.233 V to 1.237 V | 1.2343 V | tt |
-| Start-up pull-down gate after settling (project row) | at most 0.2 V | 0.040 V | ff_hot, 5.5 V |
-| DC loop gain, with its sign (project row) | at least 1000 | 22256 | ff_hot, 5.5 V |
-| Peak VREF at power-up, above settled (project row) | at most 5% | 1.7% | ff_hot, 5.5 V |
-| Peak VREF after a supply dip, above settled (project row) | at most 5% | 52.0%, not met | ss_cold, 3.3 V |
-| Smallest step between successive codes (project row) | at least 3.4 mV | 3.896 mV | ss_cold |
-| Largest step between successive codes (project row) | at most 4.4 mV | 3.897 mV | ff_hot |
-| Amplifier input error sigma (project row) | at most 0.5 mV | 0.363 mV | tt, 30 samples |
-| Trimmed TC of each of 30 samples (project row) | at most 70 ppm/C | 49.7 ppm/C | tt, 3.3 V |
-| The model's own VREF at code 0, 27 C (project row) | 1.2165 V to 1.2535 V | 1.2343 V | tt |
-| Model against transistors under each named change (three project rows) | at most 1 mV | 0.137 mV | tt |
+| VREF at code 0, typical | 1.2165 V to 1.2535 V | 1.2350 V | tt |
+| VREF at code 0, every corner, 2.7 V and 5.5 V | 1.198 V to 1.272 V | 1.2309 V | ss_cold, 2.7 V |
+| Line regulation, 2.7 V to 5.5 V | at most 5 mV | 0.269 mV | ff_hot, 125 C |
+| Temperature coefficient after trim | at most 70 ppm/C | 27.8 ppm/C | ff_hot, 3.3 V |
+| PSRR at 1 kHz | at least 50 dB | 59.3 dB | ff_hot, 2.7 V |
+| Loop phase margin, loaded | at least 50 deg | 66.9 deg | ff_hot, 2.7 V |
+| Settling to 1% from a 10 us ramp | at most 50 us | 37.7 us | ss_cold, 2.7 V |
+| Trimmed VREF at 27 C, 30 mismatch samples | 1.22265 V to 1.24735 V | 1.2331 V to 1.2369 V | tt, 3.3 V |
+| Supply current | at most 40 uA | 26.4 uA | tt |
+| Model against transistors, VREF at code 0 from -40 C to 125 C | at most 1 mV | 0.142 mV | tt |
+| Untrimmed VREF sigma (reported) | none | 5.7 mV | tt, 30 samples |
+| Trimmed temperature coefficient across mismatch (stretch, model) | at most 90 ppm/C | 49.5 ppm/C (30 samples, mean 29.9 ppm/C) | tt, 3.3 V |
+| PSRR at 100 kHz (stretch) | at least 30 dB | 34.2 dB | ff_hot, 2.7 V |
+| Code 0 within 2 mV of 1.235 V (project row) | 1.233 V to 1.237 V | 1.2350 V | tt |
+| Start-up pull-down gate after settling (project row) | at most 0.2 V | 0.014 V | ff_hot, 5.5 V |
+| DC loop gain, with its sign (project row) | at least 1000 | 20424 | ff_hot, 5.5 V |
+| Peak VREF at power-up from a 10 us ramp (project row) | at most 5% | 0.015% | ff_hot, 5.5 V |
+| Peak VREF over 100 us ramps to 2.7 V and 5.5 V (project row ramp_peak) | at most 5% | 0.124% | ff_hot, 5.5 V |
+| Peak VREF over a 1 ms ramp to 2.7 V (project row ramp_peak_slow) | at most 5% | 0.048% | ss_cold |
+| Peak VREF after dips from 3.3 V to 2.0 V, 1.5 V, 1.0 V and 0 V, 1 us and 10 us edges (project row dip_peak) | at most 5% | 2.97% | ss_cold, 1 us edges |
+| VREF error through steps 2.7 V to 5.5 V and back in 1 us and 0.5 V in 0.5 us (project row step_error) | at most 5% either way | 3.31% | ff_hot |
+| Supply current change from 2.7 V to 2.6 V, -40 C and 125 C (project row supply_floor) | within 1% | -0.26% | ss_cold, -40 C |
+| Supply current at typical with 30% margin (project row) | at most 28 uA | 26.4 uA | tt |
+| Supply current at every corner, 2.7 V and 5.5 V (project row) | at most 40 uA | 31.8 uA | ff_hot, 5.5 V |
+| Settling with 30% margin (project row startup_margin) | at most 35 us | 37.7 us, not met | ss_cold, 2.7 V |
+| PSRR at 1 kHz with 6 dB of margin (project row) | at least 56 dB | 59.3 dB | ff_hot, 2.7 V |
+| Smallest step between successive codes (project row) | at least 3.4 mV | 3.897 mV | ss_cold |
+| Largest step between successive codes (project row) | at most 4.4 mV | 3.926 mV | ff_hot |
+| Amplifier input error sigma (project row) | at most 0.5 mV | 0.370 mV | tt, 30 samples |
+| Trimmed TC of each of 30 samples (project row) | at most 70 ppm/C | 55.3 ppm/C (mean 29.2 ppm/C) | tt, 3.3 V, sample 9 |
+| The model's own VREF at code 0, 27 C (project row) | 1.2165 V to 1.2535 V | 1.2350 V | tt |
+| Model against transistors under each named change (three project rows) | at most 1 mV | 0.142 mV | tt |
+| Supply current with EN low, typical (project row) | at most 10 nA | 0.60 nA | tt |
+| Supply current with EN low, 125 C, 5.5 V (project row) | at most 1 uA | 2.1 nA | ff_hot |
+| VREF 20 us after EN falls (project row) | at most 10 mV | 0.023 mV | ff_hot |
+| EN rising to VREF within 1% (project row wake) | at most 30 us | 28.8 us | ff_hot, 2.7 V |
+| Waking with 30% margin (project row wake_margin) | at most 21 us | 28.8 us, not met | ff_hot, 2.7 V |
+| Peak VREF after EN rises (project row) | at most 5% | 0.0001% | ss_cold, 5.5 V |
+| Supply current with EN open through a ramp and a 2.7 V to 5.5 V step, typical and 125 C (two project rows) | at most 10 nA and 1 uA | 2.0 nA and 2.4 nA | tt, ff_hot |
 
-The drawn core (`signoff/hearef_core.toml`) ends in SIGNOFF PASS: Magic's and the kit's KLayout DRC find nothing, LVS matches for all three leaves, and each leaf holds a row on a figure that does not move with the corner.
+The drawn core (`signoff run signoff/hearef_core.toml` on the tree of commit d342c13) ends in SIGNOFF PASS: Magic's and the kit's KLayout DRC find nothing, LVS matches for all three leaves, the resistor array is extracted with its wiring resistance, and each leaf holds a row on a figure that does not move with the corner. Its three planted layout faults are caught.
 
 | Leaf | Row | Limit | Figure | Area |
 |---|---|---|---|---|
 | hearef_pnp | exp(dV_EB / phiT) of Q1 against the eight Q2 | 7.84 to 8.36 | 8.200 to 8.217 | 1403 um2 |
-| hearef_resistors | R2/R1 at tap8 | 9.45 to 9.55 | 9.500 | 3012 um2 |
-| hearef_amp_pair | input offset sigma, 30 samples | at most 0.5 mV | 0.448 mV | 21402 um2 |
+| hearef_resistors | R2/R1 at tap8, with wiring resistance | 9.45 to 9.55 | 9.490 to 9.492 | 3012 um2 |
+| hearef_amp_pair | input offset sigma, 30 samples | at most 0.5 mV | 0.408 mV | 31297 um2 |
+| hearef_amp_pair | input offset mean, 30 samples | -0.5 mV to 0.5 mV | -0.160 mV | |
+| hearef_amp_pair | sign of the pair's gain | 1 | 1 | |
 
-The kit's reverse Early voltage and beta put the PNP figure 2.5% above 8 at every corner, so its window runs from 2% below 8 to 2% above 8.2. A lost Q2 reads about 7.16. One R2 unit shorted reads 9.43.
+The kit's reverse Early voltage and beta put the PNP figure 2.5% above 8 at every corner, so its window runs from 2% below 8 to 2% above 8.2. A lost Q2 reads about 7.16. Every R1 and R2 unit carries the same interconnect, so the wiring is in the ratio by construction; one R2 unit shorted reads 9.42.
 
 ![The drawn core: PNP array, resistor array and amplifier pair](doc/core_layout.png)
 
 The picture is made by doc/render_core.py from the built layouts (`make core_png`).
 
-Every binding row keeps at least 30% of its limit as margin (6 dB for PSRR, 10 degrees for phase margin) except the supply current, at 32.4 uA against 40 uA (19%). The amplifier's own bias, its clamp reference and the ready replica, which bound the start-up, and the trim pins' bias draw about 5 uA more than the first build (27.6 uA), and halving the amplifier's bias currents brought back 21% of start-up overshoot at ss, -40 C.
+Of the binding rows, the settling (37.7 us against 50 us, 25% of margin) and the wake-up (28.8 us against 30 us) keep less than the 30% margin the project asks, and both are open in signoff/pending with their attempts (see What is open). So do four rows that are met with less margin: the supply current at every corner (31.8 uA against the 40 uA of that project row; the specification's own row at typical keeps 34%), the trimmed TC of the worst of 30 samples (55.3 ppm/C against 70 ppm/C, 21%), the amplifier's input error sigma (0.370 mV against 0.5 mV, 26%) and, in the drawn core, the pair's offset sigma (0.408 mV against 0.5 mV, sized for about 0.4 mV). PSRR keeps 9.3 dB over its 50 dB and the phase margin 16.9 degrees over its 50. The power-up waveforms also show what no row holds: while the start-up holds the core, the amplifier's clamp runs in a limit cycle of about 2 MHz and the supply current peaks at up to 109 uA (tt, 5.5 V) for about 20 us (datasheet, section Power-up and supply transits).
 
-The crossings of process, supply, temperature and passives are in doc/crossings.md. Every block works at all five and holds every row but the dip.
-
-In the same `make datasheet` run of 12fb72c, the output noise at tap8 from 10 Hz to 100 kHz is 147 uV rms at tt in the model bench's .noise of the whole reference, and the model gives 149.5 uV rms. The amplifier's input noise is the main contributor (42% of the power, reaching VREF about ten times over), with the PNP array's shot and 1/f noise close behind (41%), then the resistors (11%) and the sources (6%). The kit's res_high_po has no 1/f noise, so the resistors' share below a few kilohertz is a lower bound.
+The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings` on commit d342c13, SIGNOFF PASS): every block works at all five and holds every row, and the power-up settling is longest there, 45.0 us at ff, 2.7 V, 125 C with high R and C.
 
 ## Records
 
-The recorded runs outside CI, with `signoff sim` at tt, ss_cold and ff_hot on the tree of commit 79a1d86, gave: output noise at tap8 from 10 Hz to 100 kHz of 147 uV rms at tt (134 uV to 169 uV over the corners), with VREF within 0.1 uV of it; for the code step from 1000 to 0111 and back, a VREF glitch within 0.42 mV beyond the two settled values and tap kicks of 17 mV to 30 mV; a crossing current of a slowly ramped pin within 0.96 uA and 99 nA to 247 nA into a pin held high; the trim tree alone selecting every tap within 0.48 uV and settling within 4.7 us; V_EB of one PNP at 4 uA of 0.716 V (tt), 0.836 V (ss_cold) and 0.527 V (ff_hot); and, for the supply dips with 1 us edges, peaks of 54% to 91% on the return from 1.5 V and under 0.2% on the return from 0 V, with recovery to 1% within 8.0 us. The supply-step bench (`make supply_step`) was not rerun for this build, because signoff refuses a deck that never uses {vdd} and this deck sets its own supply levels.
+The recorded runs outside CI, `make records` (`signoff sim` at tt, ss_cold and ff_hot) on commit d342c13, gave: output noise at tap8 from 10 Hz to 100 kHz of 140 uV rms at tt (125 uV to 168 uV over the corners) and from 0.1 Hz to 10 Hz of 64.7 uV rms (62.0 uV to 65.5 uV), with VREF within 0.1 uV of it; an output resistance at VREF of 146 kOhm at tt (130 kOhm to 171 kOhm), so 27 nA of load moves VREF by a trim step; for the code step from 1000 to 0111 and back, a VREF glitch within 0.28 mV at tt and ff_hot and 1.49 mV at ss_cold beyond the two settled values; the trim tree alone selecting every tap within 0.5 uV and settling within 4.7 us; V_EB of one PNP at 4 uA of 0.716 V (tt), 0.836 V (ss_cold) and 0.527 V (ff_hot); and a lowest Vds - Vdsat at 2.7 V of 250 mV (tt), 202 mV (ss_cold) and 165 mV (ff_hot) over every device of the amplifier, sources and start-up (`make headroom`).
 
 ## Use
 
@@ -91,7 +106,9 @@ make crossings  # every block's shortest bench at the five crossings
 make datasheet  # a whole signoff run, then the plots of doc/plots/ and the picture of the core from it
 ```
 
-`make records` runs the benches that have no row (one PNP, noise, supply steps, the trim tree alone, the trim pins, the supply dips with 1 us edges) at the three corners into build/records/.
+`make records` runs the benches that have no row (one PNP, noise, the trim tree alone, the trim pins, the headroom table and the output resistance) at the three corners into build/records/.
+
+CI (.ci/run in a clean clone of commit ffe259b, empty HOME, this machine's 8 cores) took 35 min 30 s of wall clock and 4 h 7 min of CPU time (14773 s user and 56 s system, measured with /usr/bin/time). Most of it is the trim bench (a fresh operating point at each of 34 temperatures for each of 33 runs) and the error model (30 samples and four nominal runs). On a machine with 2 cores that CPU time is about 2 h 4 min, beyond a CI limit of 120 minutes.
 
 ## Tools
 
@@ -101,11 +118,16 @@ The benches set no limit in seconds. Loops and searches are bounded by count, an
 
 ## What is open
 
-signoff/pending lists everything that is not met: the project row dip_peak alone. Every row of the specification is now built.
+signoff/pending lists everything that is not met or not built, and CI prints it:
 
-The return from a supply dip to 1.5 V overshoots by 27% to 52% at every corner. At that supply the start-up lets go while the supply is still rising and the amplifier's tail has little headroom, and the starting state itself lets pg fall behind the rising supply. Seven attempts are recorded in the design note on the supply dip. With every row of the specification now built, the row was analysed for out_of_reach and is not: a starting state that regulates on a rising supply has not been tried, so the row stays open with its figure. The dip to 0 V recovers like a power-up.
+- startup_margin and wake_margin, project rows that hold the power-up settling and the wake-up from EN 30% inside their limits (35 us and 21 us). Both limits themselves are met, but the settling takes up to 37.7 us and the wake-up up to 28.8 us. The start-up's hold ends only once pg has slewed down to its preset against the Miller capacitor, and the 10 pF filter on ntop and the trim tree's drivers add about 10 us. Three attempts on the settling, the last of them also run on the wake-up, are recorded in the design note on the supply dip, section "The clamp itself".
+- The leaves hearef_sources, hearef_amp_stage, hearef_startup and hearef_trim, the top cell hearef with signoff/hearef_block.toml, the views (GDS, LEF, symbol and blackbox) and the planted fault fault_top_wiring, which the architecture's section Layout builds in the second release.
 
-The design notes in doc/notes/ describe this and every other failure met so far. The review of the plan and of the first build, and the test or run that covers each finding, are in doc/design_review.rst.
+Every other row holds. The rows met with less than 30% of margin are listed under Results: the supply current at every corner, the trimmed TC of the worst sample, the amplifier's input error sigma and the pair's offset sigma. PSRR at 100 kHz, a stretch row, is 4.2 dB over its 30 dB.
+
+CI's CPU time, 4 h 7 min, would take about 2 h 4 min on 2 cores, beyond a 120-minute CI limit. Each operating point of the whole reference needs ngspice's gmin stepping (about 4 s), and the trim bench solves 34 of them for each of its 33 runs.
+
+The design notes in doc/notes/ describe every failure met so far, with its cause and fix. The review of the plan and of the builds, and the test or run that covers each finding, are in doc/design_review.rst.
 
 ## Layout of the repository
 

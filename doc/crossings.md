@@ -27,4 +27,4 @@ The three sign-off corners (tt; ss, 2.7 V, -40 C, high R and C; ff, 5.5 V, 125 C
 
 Every block works at every crossing and every row holds. The settling from a 10 us ramp is the one that comes near its limit: 45.0 us at ff, 2.7 V, 125 C with high R and C, against 37.5 us or less at the sign-off corners, where it already misses the project's 30% margin (signoff/pending, and the design note on the supply dip, section "The clamp itself"). That crossing's waveforms were not probed further. No crossing was added as a row of its own, because none missed a row that the sign-off corners meet.
 
-The trim pins were run with `signoff sim signoff/hearef.toml trim_step` at the three sign-off corners only, at commit 79a1d86: the VREF glitch of the code steps 1000 to 0111 and back stayed within 0.42 mV at every corner, the crossing current of a slowly ramped pin within 0.96 uA and an open pin read 0 V. The trim search and its temperature sweep, the longest bench, were not run at the crossings.
+The trim pins were run with `signoff sim signoff/hearef.toml trim_step` at the three sign-off corners only, in `make records` on commit d342c13: the VREF glitch of the code steps 1000 to 0111 and back stayed within 0.28 mV at tt and ff_hot and 1.49 mV at ss_cold, and the crossing current of a slowly ramped pin within 0.96 uA. The trim search and its temperature points, the longest bench, were not run at the crossings.
