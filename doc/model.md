@@ -45,7 +45,7 @@ The model reads 9.4 uV to 12.3 uV below the transistors from -40 C to 75 C. Abov
 
 ### Tolerance steps
 
-With ngspice's default tolerances, the difference curve had steps of about 20 uV at -5 C and 75 C and a smaller one at 25 C (the same command on commit ef4a194, largest difference 0.137 mV). They came from the core block deck. In its temperature sweep, V(nb) and V(nq2) at the forced currents of 2 uA, 5 uA and 6 uA jumped by 12 uV to 25 uV at those temperatures, where the number of Newton iterations between points changed, and the fitted R1 and V_EB2 carried the jumps into the model. With reltol 1e-6 and vntol 1e-9 in the block decks and in the whole reference's sweep, no core table jumps by more than the 1 uV third difference of V_EB's own curvature. The model then moved by 3 uV to 34 uV, while the transistors' sweep moved by less than 0.01 uV, which is why the largest difference grew from 0.137 mV to 0.140 mV. The same command at ss_cold and ff_hot on commit a070c0f gives smooth curves too, with largest differences of 0.158 mV and 0.112 mV and every named change within 0.158 mV.
+With ngspice's default tolerances, the difference curve had steps of about 20 uV at -5 C and 75 C and a smaller one at 25 C (the same command on commit ef4a194, largest difference 0.137 mV). They came from the core block deck. In its temperature sweep, V(nb) and V(nq2) at the forced currents of 2 uA, 5 uA and 6 uA jumped by 12 uV to 25 uV at those temperatures, where the number of Newton iterations between points changed, and the fitted R1 and V_EB2 carried the jumps into the model. With reltol 1e-6 and vntol 1e-9 in the block decks and in the whole reference's sweep, no core table jumps by more than the 1 uV third difference of V_EB's own curvature. The model then moved by 3 uV to 34 uV, while the transistors' sweep moved by less than 0.01 uV, which is why the largest difference grew from 0.137 mV to 0.140 mV. The same command at ss_cold and ff_hot on commit a070c0f gives smooth curves too, with largest differences of 0.158 mV and 0.112 mV and every named change within 0.158 mV. The whole reference's temperature points are now each a fresh operating point rather than a .dc sweep (design note on DC sweeps that landed on false states), and the pcas_out tap moved; in the model bench of .ci/run on commit ffe259b the largest difference at tt is 0.142 mV, and 0.140 mV to 0.142 mV under the three named changes.
 
 ## Across mismatch
 
