@@ -22,7 +22,7 @@ import numpy as np
 from hearef import model, noise, trim
 from hearef.trim_bench import (AMP_PARENT, CORE_PARENT, DC_OPTIONS, TAP_NODES, BenchError, Settings,
                                amplifier_instance, block_includes, column, control_block, input_error,
-                               read_bench_table, run_command_bench, run_deck, tc_deck, tc_sweep, tc_table)
+                               read_bench_table, run_command_bench, run_deck, temperature_sweep)
 
 TEMP_STEP_C = 5
 CURRENTS_A = (1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8.5e-6)
@@ -247,8 +247,7 @@ def characterise(run: Settings, temps: np.ndarray) -> model.Model:
 
 
 def transistor_sweep(run: Settings) -> list[tuple[float, float]]:
-    text = run_deck(run, "tc", tc_deck(run, 0))
-    return tc_sweep(read_bench_table(tc_table(run, text)))
+    return temperature_sweep(run, 0)
 
 
 def write_sweep(path: Path, points: list[model.Point], code: int, transistors: list[tuple[float, float]]) -> None:

@@ -190,10 +190,14 @@ def search_deck(run: Settings, schedule: list[Slot]) -> str:
               "wrdata search.txt v(vref) i(vmeter) v(xdut.na) v(xdut.nb)")}"""
 
 
+def tc_temperatures() -> list[float]:
+    low, high = trim.TEMP_RANGE_C
+    return [float(temp) for temp in np.arange(low, high + TC_STEP_C / 2, TC_STEP_C)]
+
+
 def tc_deck(run: Settings, code: int) -> str:
     levels = [f"{trim.pin_level(code, pin) * run.vdd:g}" for pin in range(4)]
-    low, high = trim.TEMP_RANGE_C
-    temps = " ".join(f"{temp:g}" for temp in np.arange(low, high + TC_STEP_C / 2, TC_STEP_C))
+    temps = " ".join(f"{temp:g}" for temp in tc_temperatures())
     low_v, high_v = trim.VREF_WINDOW_V
     # A .dc sweep of temperature carries each point from the last, and here Newton fails from the last
     # point at every step; the gmin stepping that follows lands on states far from the working one (VREF
@@ -204,11 +208,11 @@ def tc_deck(run: Settings, code: int) -> str:
     # The trim leaf's logic runs on starved inverters, whose outputs are held by very small currents, and a
     # fresh operating point can leave them between the rails (VREF 0.29 V at -40 C in one sample at ss_cold).
     # A nodeset puts each at the level that the code gives it, and the start-up released.
-    high = f"{run.vdd:g}"
-    guesses = ["v(xdut.xstartup.det)=0", f"v(xdut.startb)={high}"]
+    supply = f"{run.vdd:g}"
+    guesses = ["v(xdut.xstartup.det)=0", f"v(xdut.startb)={supply}"]
     for pin in range(4):
         level = trim.pin_level(code, pin)
-        on, off = (high, "0") if level else ("0", high)
+        on, off = (supply, "0") if level else ("0", supply)
         guesses += [f"v(xdut.xtrim.sel{pin})={on}", f"v(xdut.xtrim.sel{pin}_b)={off}",
                     f"v(xdut.xtrim.trim{pin}_n)={off}", f"v(xdut.xtrim.trim{pin}_p)={on}"]
     return f"""* Hearef VREF over temperature at code {code} ({trim.code_to_bits(code)}), corner {run.corner}
@@ -239,6 +243,10 @@ def tc_table(run: Settings, text: str) -> Path:
               f"VREF is read after {RESCUE_S * 1e6:g} us of transient from it", file=sys.stderr)
     if not points:
         raise BenchError(f"the tc deck printed no temperature point (see {run.folder / 'tc'}.log)")
+    printed = [float(celsius) for celsius, _, _ in points]
+    if printed != tc_temperatures():
+        raise BenchError(f"the tc deck printed {len(printed)} temperature points, not the "
+                         f"{len(tc_temperatures())} of the range (see {run.folder / 'tc'}.log)")
     path = run.folder / "tc.txt"
     lines = ["# written by trim_bench from the tc deck's printout", "temp-sweep v(vref) i(vmeter)"]
     path.write_text("\n".join(lines + [" ".join(point) for point in points]) + "\n")
@@ -353,6 +361,12 @@ def search_offset(table: dict[str, np.ndarray], schedule: list[Slot]) -> float:
     return float(readings.mean())
 
 
+def temperature_sweep(run: Settings, code: int) -> list[tuple[float, float]]:
+    """VREF at each temperature of the range at one code, every point checked for the working state."""
+    text = run_deck(run, "tc", tc_deck(run, code))
+    return tc_sweep(read_bench_table(tc_table(run, text)))
+
+
 def tc_sweep(table: dict[str, np.ndarray]) -> list[tuple[float, float]]:
     temps = column(table, "temp-sweep", "temperature")
     vref = column(table, "v(vref)", "temperature")
@@ -376,8 +390,7 @@ def measure(run: Settings) -> dict[str, float]:
     code = trim.choose_code(readings.items())
     step_min, step_max = trim.step_range(readings.items())
 
-    text = run_deck(run, "tc", tc_deck(run, code))
-    sweep = tc_sweep(read_bench_table(tc_table(run, text)))
+    sweep = temperature_sweep(run, code)
     tc_ppm = trim.box_tc_ppm(sweep)
 
     # Both decks hold the same circuit and seed, so a DC point far from the

@@ -422,14 +422,28 @@ def test_deck_has_no_limit_in_seconds(tmp_path, monkeypatch):
     assert len(calls) == 1 and "timeout" not in calls[0]
 
 
+def tc_printout(temps, rescued=()):
+    lines = ["Doing analysis at TEMP = 27.000000"]
+    for index, celsius in enumerate(temps):
+        if celsius in rescued:
+            lines.append(f"tc_rescued {celsius:g}")
+        lines += [f"tc_point {celsius:g}", f"point_vref = {1.23 + index * 1.2345678e-5:.10e}",
+                  f"point_current = {2.5e-5 + index * 1e-8:.10e}"]
+    return "\n".join(lines) + "\n"
+
+
 def test_tc_table_reads_points_and_reports_rescued(tmp_path, capsys):
-    text = ("Doing analysis at TEMP = -40.000000\ntc_point -40\npoint_vref = 1.2307512345e+00\n"
-            "point_current = 2.5157212345e-05\ntc_rescued -35\ntc_point -35\npoint_vref = 1.2313212345e+00\n"
-            "point_current = 2.5247212345e-05\n")
-    table = trim.read_table(trim_bench.tc_table(deck_run(tmp_path), text))
-    assert table["temp-sweep"].tolist() == [-40.0, -35.0]
-    assert table["v(vref)"][1] == pytest.approx(1.2313212345, abs=1e-12)
-    assert "at -35 C the operating point was not the working state" in capsys.readouterr().err
+    temps = trim_bench.tc_temperatures()
+    table = trim.read_table(trim_bench.tc_table(deck_run(tmp_path), tc_printout(temps, rescued=(-25.0,))))
+    assert table["temp-sweep"].tolist() == temps
+    assert table["v(vref)"][1] == pytest.approx(1.23 + 1.2345678e-5, abs=1e-9)
+    assert "at -25 C the operating point was not the working state" in capsys.readouterr().err
+
+
+def test_tc_table_with_a_missing_point_fails(tmp_path):
+    temps = trim_bench.tc_temperatures()
+    with pytest.raises(BenchError, match="printed 33 temperature points, not the 34"):
+        trim_bench.tc_table(deck_run(tmp_path), tc_printout(temps[:10] + temps[11:]))
 
 
 def test_tc_table_without_points_fails(tmp_path):
