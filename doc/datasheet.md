@@ -1,6 +1,6 @@
 # Hearef datasheet
 
-Hearef is a trimmed 1.235 V bandgap voltage reference for SKY130, built on g5v0d10v5 devices for a battery and USB power-management chip. It runs from 2.7 V to 5.5 V over -40 C to 125 C, draws about 26 uA, and drives the gates and the 1 pF of the regulators and supply monitors that follow it. A 4-bit code trims VREF in 3.9 mV steps. It starts by itself from a supply ramp when EN is tied to VDD, holds VREF within 5% through supply ramps, dips and steps, and EN low switches it off to about a nanoamp.
+Hearef is a trimmed 1.235 V bandgap voltage reference for SKY130, built on g5v0d10v5 devices for a battery and USB power-management chip. It runs from 2.7 V to 5.5 V over -40 C to 125 C, draws about 26 uA, and drives the gates and the 1 pF of the regulators and supply monitors that follow it. A 4-bit code trims VREF in 3.9 mV steps. It starts by itself from a supply ramp when EN is tied to VDD, keeps VREF from rising more than 5% above its value through supply ramps, dips and steps (and within 5% either way through steps inside the range), and EN low switches it off to about a nanoamp.
 
 The core is a three-branch bandgap with a 1:8 pnp_05v5 array and res_high_po resistors. A two-stage Miller amplifier holds the Q1 emitter and the top of R1 at the same voltage, and cascoded PMOS sources copy the PTAT current into the output branch, where a 16-tap R2 string and a transmission-gate tree select VREF. The PNP array, the resistor array and the amplifier's input pair with its sinks and mirror are drawn, and every figure of the whole reference below is simulated with those three leaves extracted (the resistor array with its wiring resistance, the others with capacitance only) and the rest as schematics with estimated wire loads.
 
