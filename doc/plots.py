@@ -30,7 +30,8 @@ DPI = 100
 TYPICAL = "tt vdd=3.3"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NOISE_HEADER = ["frequency_hz", "model_v_per_rthz", "transistor_v_per_rthz"]
-LINE_RAMP_FROM_S = 217.2e-6
+LINE_DWELL_BELOW_V = 2.65
+LINE_RANGE_FROM_V = 2.699
 STRETCH_NOTE = re.compile(r"stretch row (\w+), [^:]*: (.*)$")
 COMMIT = re.compile(r"[0-9a-f]{4,40}( plus uncommitted changes)?")
 SAMPLE = re.compile(r"\bsample (\d+)$")
@@ -517,9 +518,12 @@ def draw_line(data, path):
     start = None
     largest = 0.0
     for value, columns in data["curves"]:
-        # The line bench's transient reaches 2.7 V on its slow ramp at LINE_RAMP_FROM_S.
-        rising = columns["time"] >= LINE_RAMP_FROM_S
-        supply, vref = columns["v(vdd_pin)"][rising], columns["v(vref)"][rising]
+        # The line bench's transient dwells at 2.6 V and then ramps the supply up; the curve is the ramp from
+        # the bottom of the supply range (less the 1 Ohm meter's drop) on.
+        supply, vref = columns["v(vdd_pin)"], columns["v(vref)"]
+        after_dwell = np.arange(supply.size) > np.flatnonzero(supply < LINE_DWELL_BELOW_V)[-1]
+        rising = after_dwell & (supply >= LINE_RANGE_FROM_V)
+        supply, vref = supply[rising], vref[rising]
         start = supply[0]
         axis.plot(supply, (vref - vref[0]) * 1e6, label=label(value.where))
         largest = max(largest, float(np.max(np.abs(vref - vref[0]))) * 1e6)

@@ -2,8 +2,8 @@
 
 One transient deck powers the reference at 27 C and steps the trim pins through
 all 16 codes, and one deck solves the operating point at each temperature of the
-range at the chosen code. The search
-also gives the step between successive codes and the amplifier's input error.
+range at the chosen code. The search also gives the step between successive codes
+and the amplifier's input error.
 Figures are printed only when every slot and every temperature point shows a
 working reference.
 """
@@ -202,9 +202,10 @@ def tc_deck(run: Settings, code: int) -> str:
     # A .dc sweep of temperature carries each point from the last, and here Newton fails from the last
     # point at every step; the gmin stepping that follows lands on states far from the working one (VREF
     # 0.15 V to 2.5 V from 10 C up at ss_cold). A fresh operating point at each temperature finds the
-    # working state at almost every point. Where it does not (VREF 0.25 V with the start-up holding, at -25 C in one
-    # sample at tt), the point is read at the end of a transient that starts from that operating point, as a
-    # power-up does from its hold; the bench reports each such point, and every point is still checked.
+    # working state at almost every point. Where it does not (VREF 0.25 V with the start-up holding, at
+    # -25 C in one sample at tt), the point is read at the end of a transient that starts from that
+    # operating point, as a power-up does from its hold; the bench reports each such point, and every
+    # point is still checked.
     # The trim leaf's logic runs on starved inverters, whose outputs are held by very small currents, and a
     # fresh operating point can leave them between the rails (VREF 0.29 V at -40 C in one sample at ss_cold).
     # A nodeset puts each at the level that the code gives it, and the start-up released.
