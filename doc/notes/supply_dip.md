@@ -55,7 +55,7 @@ The clamp drives one NMOS on out1 from an inverter on the replica's node. In the
 - A capacitor on the inverter's output (0.2 pF and 0.5 pF) made the clamp too slow to catch a power-up, with peaks of 9.9% to 49%.
 - A clamp that mirrors the replica's shortfall onto out1 through diodes, 200 times over, started in 32 us to 35 us and kept every dip under 5%, but at ss_cold and 5.5 V the reference stayed in the start state (VREF 0.95 V), and with 400 times over it did so at ss_cold, 3.3 V.
 
-A third attempt, run with signoff sim power_on and power_down on a copy of the project, added a pull-down of pg while the start-up holds: an NMOS with det on its gate in series with a resistor to VSS, so that pg falls to the preset faster than the 20% of the sink current that the clamp leaves it, against the 7 pF Miller capacitor. It was not kept:
+A third attempt, run with signoff sim power_on and power_down on a copy of the tree of commit 358252a with the changed pcas string, added a pull-down of pg while the start-up holds: an NMOS with det on its gate in series with a resistor to VSS, so that pg falls to the preset faster than the 20% of the sink current that the clamp leaves it, against the 7 pF Miller capacitor. It was not kept:
 
 | Pull-down | power_on settling at 2.7 V, tt / ss_cold / ff_hot | wake at 2.7 V, tt / ss_cold / ff_hot | wake peak, ss_cold 5.5 V |
 |---|---|---|---|
