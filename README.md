@@ -19,13 +19,13 @@ The [datasheet](doc/datasheet.md) is written for integrators, and the [error mod
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 2.7 V to 5.5 V |
-| VREF | output | 1.235 V after trim, no DC load, drives 1 pF plus two NMOS pair gates |
+| VREF | output | 1.235 V after trim, no DC load; needs 1 pF plus two NMOS pair gates on it to hold its transit figures (datasheet, section Power-up and supply transits) |
 | TRIM3..TRIM0 | input | two's complement trim code c (-8 to 7), CMOS levels; 0000 is the untrimmed tap, and an open pin is pulled to 0 by 0.1 uA to 0.25 uA |
 | EN | input | enable, CMOS levels; high runs the reference, low or open switches it off to a few nA, tie to VDD to start by itself |
 
 ## Results
 
-The rows below are from .ci/run in a clean clone of commit ffe259b with an empty HOME, which calls `make test`: pytest (216 passed), the layouts, `signoff run signoff/hearef.toml` (SIGNOFF OPEN: only the project rows startup_margin and wake_margin fail, both listed in signoff/pending; all four planted faults caught) and `signoff run signoff/hearef_core.toml` (SIGNOFF PASS). The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 125 C, low R and C), with each row's own supplies and temperatures. In every row of the whole reference the three drawn leaves are the extracted netlists (the resistor array with its wiring resistance, the others with capacitance only) and the other leaves are schematics with estimated wire loads, so each figure comes from a mix of extracted core and schematic. The model's rows come from the error model.
+The rows below are from .ci/run in a clean clone of commit ffe259b with an empty HOME, which calls `make test`: pytest (216 passed), the layouts, `signoff run signoff/hearef.toml` (SIGNOFF OPEN: only the project rows startup_margin and wake_margin fail, both listed in signoff/pending; all four planted faults caught) and `signoff run signoff/hearef_core.toml` (SIGNOFF PASS). The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff, 5.5 V, 125 C, low R and C), with each row's own supplies and temperatures. Every bench of the whole reference loads VREF with the next stage (1 pF and two NMOS pair gates). In every row of the whole reference the three drawn leaves are the extracted netlists (the resistor array with its wiring resistance, the others with capacitance only) and the other leaves are schematics with estimated wire loads, so each figure comes from a mix of extracted core and schematic. The model's rows come from the error model.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -85,7 +85,7 @@ The kit's reverse Early voltage and beta put the PNP figure 2.5% above 8 at ever
 
 The picture is made by doc/render_core.py from the built layouts (`make core_png`).
 
-Of the binding rows, the settling (37.7 us against 50 us, 25% of margin) and the wake-up (28.8 us against 30 us) keep less than the 30% margin the project asks, and both are open in signoff/pending with their attempts (see What is open). So do four rows that are met with less margin: the supply current at every corner (31.8 uA against the 40 uA of that project row; the specification's own row at typical keeps 34%), the trimmed TC of the worst of 30 samples (55.3 ppm/C against 70 ppm/C, 21%), the amplifier's input error sigma (0.370 mV against 0.5 mV, 26%) and, in the drawn core, the pair's offset sigma (0.408 mV against 0.5 mV, sized for about 0.4 mV). PSRR keeps 9.3 dB over its 50 dB and the phase margin 16.9 degrees over its 50. The power-up waveforms also show what no row holds: while the start-up holds the core, the amplifier's clamp runs in a limit cycle of about 2 MHz and the supply current peaks at up to 109 uA (tt, 5.5 V) for about 20 us (datasheet, section Power-up and supply transits).
+Of the binding rows, the settling (37.7 us against 50 us, 25% of margin) and the wake-up (28.8 us against 30 us at these corners) keep less than the 30% margin the project asks, and both are open in signoff/pending with their attempts (see What is open). So do four rows that are met with less margin: the supply current at every corner (31.8 uA against the 40 uA of that project row; the specification's own row at typical keeps 34%), the trimmed TC of the worst of 30 samples (55.3 ppm/C against 70 ppm/C, 21%), the amplifier's input error sigma (0.370 mV against 0.5 mV, 26%) and, in the drawn core, the pair's offset sigma (0.408 mV against 0.5 mV, sized for about 0.4 mV). PSRR keeps 9.3 dB over its 50 dB and the phase margin 16.9 degrees over its 50. The power-up waveforms also show what no row holds: while the start-up holds the core, the amplifier's clamp runs in a limit cycle of about 2 MHz and the supply current peaks at up to 109 uA (tt, 5.5 V) for about 20 us (datasheet, section Power-up and supply transits).
 
 The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings` on commit d342c13, SIGNOFF PASS): every block works at all five and holds every row, and the power-up settling is longest there, 45.0 us at ff, 2.7 V, 125 C with high R and C.
 
@@ -120,10 +120,10 @@ The benches set no limit in seconds. Loops and searches are bounded by count, an
 
 signoff/pending lists everything that is not met or not built, and CI prints it:
 
-- startup_margin and wake_margin, project rows that hold the power-up settling and the wake-up from EN 30% inside their limits (35 us and 21 us). Both limits themselves are met, but the settling takes up to 37.7 us and the wake-up up to 28.8 us. The start-up's hold ends only once pg has slewed down to its preset against the Miller capacitor, and the 10 pF filter on ntop and the trim tree's drivers add about 10 us. Three attempts on the settling, the last of them also run on the wake-up, are recorded in the design note on the supply dip, section "The clamp itself".
+- startup_margin and wake_margin, project rows that hold the power-up settling and the wake-up from EN 30% inside their limits (35 us and 21 us). Both limits themselves are met at the three sign-off corners, where the settling takes up to 37.7 us and the wake-up up to 28.8 us. At 2.7 V and 125 C with tt or ss transistors, which no sign-off corner runs, the wake-up takes longer than 30 us and fails the wake row itself. The start-up's hold ends only once pg has slewed down to its preset against the Miller capacitor, and the 10 pF filter on ntop and the trim tree's drivers add about 10 us. Three attempts on the settling, the last of them also run on the wake-up, are recorded in the design note on the supply dip, section "The clamp itself".
 - The leaves hearef_sources, hearef_amp_stage, hearef_startup and hearef_trim, the top cell hearef with signoff/hearef_block.toml, the views (GDS, LEF, symbol and blackbox) and the planted fault fault_top_wiring, which the architecture's section Layout builds in the second release.
 
-Every other row holds. The rows met with less than 30% of margin are listed under Results: the supply current at every corner, the trimmed TC of the worst sample, the amplifier's input error sigma and the pair's offset sigma. PSRR at 100 kHz, a stretch row, is 4.2 dB over its 30 dB.
+Every other row holds at the sign-off corners. The rows met with less than 30% of margin are listed under Results: the supply current at every corner, the trimmed TC of the worst sample, the amplifier's input error sigma and the pair's offset sigma. PSRR at 100 kHz, a stretch row, is 4.2 dB over its 30 dB.
 
 CI's CPU time, 4 h 7 min, would take about 2 h 4 min on 2 cores, beyond a 120-minute CI limit. Each operating point of the whole reference needs ngspice's gmin stepping (about 4 s), and the trim bench solves 34 of them for each of its 33 runs.
 

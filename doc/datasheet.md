@@ -1,6 +1,6 @@
 # Hearef datasheet
 
-Hearef is a trimmed 1.235 V bandgap voltage reference for SKY130, built on g5v0d10v5 devices for a battery and USB power-management chip. It runs from 2.7 V to 5.5 V over -40 C to 125 C, draws about 26 uA, and drives the gates and the 1 pF of the regulators and supply monitors that follow it. A 4-bit code trims VREF in 3.9 mV steps. It starts by itself from a supply ramp when EN is tied to VDD, keeps VREF from rising more than 5% above its value through supply ramps, dips and steps (and within 5% either way through steps inside the range), and EN low switches it off to about a nanoamp.
+Hearef is a trimmed 1.235 V bandgap voltage reference for SKY130, built on g5v0d10v5 devices for a battery and USB power-management chip. It runs from 2.7 V to 5.5 V over -40 C to 125 C, draws about 26 uA, and drives the gates and the 1 pF of the regulators and supply monitors that follow it. A 4-bit code trims VREF in 3.9 mV steps. It starts by itself from a supply ramp when EN is tied to VDD, and EN low switches it off to about a nanoamp. With the characterisation load on VREF (1 pF and two NMOS pair gates), it keeps VREF from rising more than 5% above its value through supply ramps, dips and steps, and within 5% either way through steps inside the range. With no capacitance on VREF, a fast power-up ramp or a dip of the supply lifts VREF far more than 5% above its value, and that case fails (see Power-up and supply transits).
 
 The core is a three-branch bandgap with a 1:8 pnp_05v5 array and res_high_po resistors. A two-stage Miller amplifier holds the Q1 emitter and the top of R1 at the same voltage, and cascoded PMOS sources copy the PTAT current into the output branch, where a 16-tap R2 string and a transmission-gate tree select VREF. The PNP array, the resistor array and the amplifier's input pair with its sinks and mirror are drawn, and every figure of the whole reference below is simulated with those three leaves extracted (the resistor array with its wiring resistance, the others with capacitance only) and the rest as schematics with estimated wire loads.
 
@@ -20,7 +20,7 @@ The core is a three-branch bandgap with a 1:8 pnp_05v5 array and res_high_po res
 |---|---|
 | Supply VDD | 2.7 V to 5.5 V |
 | Temperature | -40 C to 125 C |
-| Load on VREF | no DC current; up to 1 pF and two NMOS pair gates, as in the characterisation bench |
+| Load on VREF | no DC current; 1 pF and two NMOS pair gates, as in the characterisation bench |
 | TRIM pins | held at VSS or VDD in operation; an open pin reads 0 (pull-down of 0.1 uA to 0.25 uA) |
 | EN | held at VSS or VDD; tied to VDD for a reference that starts by itself |
 | Supply transits | characterised with ramps from 0 V in 10 us, 100 us and 1 ms, dips from 3.3 V to 2.0 V, 1.5 V, 1.0 V and 0 V with 1 us and 10 us edges, and steps between 2.7 V and 5.5 V in 1 us |
@@ -164,6 +164,8 @@ The code may change while the reference runs. In the recorded `make records` run
 
 ![Power-on at the typical corner](plots/power_on.png)
 
+Every bench of this section loads VREF with the next stage of the characterisation bench (1 pF of MIM and the gates of two NMOS pairs), and the peaks below hold only with that load. During the start-up's hold the trim tree's bias from tap0 is still off and EN keeps VREF's pull-down off, so VREF floats, and the n-wells of the tree's PMOS switches couple the supply's edge onto it until the tree conducts. The load's capacitance holds VREF down through that time. With no capacitance on VREF, a fast power-up ramp or a dip of the supply lifts VREF far more than 5% above its value, and that case fails the bound. Loads lighter than the characterisation load were not run by the project's benches.
+
 From a 10 us ramp VREF settles within 1% in 25.0 us to 37.7 us (ss_cold, 2.7 V), and its peak stays within 0.015% of the settled value at every corner at 2.7 V, 3.3 V and 5.5 V. The start-up holds the sources at a preset current until the core carries current and the amplifier reports headroom, then lets go with hysteresis, so a zero-current state can't persist. At the crossing of ff, 2.7 V, 125 C and high R and C the settling reaches 45.0 us (doc/crossings.md).
 
 While the start-up holds the core, the amplifier's clamp runs in a limit cycle of about 2 MHz, and the supply current swings with it: its peak over the power-up is 34 uA to 42 uA at 2.7 V and 3.3 V, and 77 uA to 109 uA at 5.5 V (tt, 5.5 V highest, about 18 us after the ramp starts), with a mean of 16 uA to 24 uA over the first 40 us (power_on in the same CI run, read from its waveforms). It ends at the release, and the settled rows hold afterwards; a supply that feeds Hearef should allow for these peaks for about 25 us after it rises.
@@ -192,7 +194,7 @@ EN switches the reference on and off, and a chip whose reference must start by i
 
 EN is a CMOS input referred to VDD and takes no bias from the core, which is off while EN is low. An open EN reads low. Its pull-down is a long diode-connected NMOS in series with 4 MOhm of res_high_po, which conducts only above the diode's threshold, so it costs nothing while EN is low. While EN is high it takes 0.24 uA to 0.29 uA at 2.7 V and 0.72 uA to 0.81 uA at 5.5 V from the driver of EN, which is not part of the supply current. The pin carries 0.2 pF to VSS, so a fast supply edge can't couple an open EN high.
 
-The figures below come from the power_down bench at tt, ss_cold and ff_hot in the same CI run. The bench turns EN off for 100 us and, later, for only 1 us, and each wake-up figure is the worse of the two. The open EN belongs to a second reference with only 1 GOhm from EN to VSS and its TRIM pins high, whose supply ramps to 2.7 V in 1 us and steps to 5.5 V in 1 us. Its EN rose by at most 0.10 V.
+The figures below come from the power_down bench in the same CI run and hold at the corners that the table names: tt at 27 C, ss_cold at -40 C and ff_hot at 125 C, each at 2.7 V and 5.5 V. At 2.7 V and 125 C with tt or ss transistors the same wake-up takes longer than 30 us, so it fails the project's wake row there. The bench turns EN off for 100 us and, later, for only 1 us, and each wake-up figure is the worse of the two. The open EN belongs to a second reference with only 1 GOhm from EN to VSS and its TRIM pins high, whose supply ramps to 2.7 V in 1 us and steps to 5.5 V in 1 us. Its EN rose by at most 0.10 V.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -225,7 +227,7 @@ The three drawn leaves take 1403 um2 (PNP array), 3012 um2 (resistor array) and 
 
 ## Known limitations
 
-- Settling from a 10 us power-up ramp takes up to 37.7 us (ss_cold, 2.7 V), within the specification's 50 us but not 30% inside it, and 45.0 us at one crossing (ff, 2.7 V, 125 C, high R and C). Waking from EN takes up to 28.8 us (ff_hot, 2.7 V) against the 30 us of the project's row. The start-up's hold ends only once pg has slewed down to the preset, and the 10 pF filter on ntop and the trim tree's drivers add about 10 us. Three attempts are recorded in the design note on the supply dip, and both margins are open in signoff/pending.
+- Settling from a 10 us power-up ramp takes up to 37.7 us (ss_cold, 2.7 V), within the specification's 50 us but not 30% inside it, and 45.0 us at one crossing (ff, 2.7 V, 125 C, high R and C). Waking from EN takes up to 28.8 us at the three sign-off corners (ff_hot, 2.7 V) against the 30 us of the project's row, and at 2.7 V and 125 C it fails that row at tt and at ss. The start-up's hold ends only once pg has slewed down to the preset, and the 10 pF filter on ntop and the trim tree's drivers add about 10 us. Three attempts are recorded in the design note on the supply dip, and both margins are open in signoff/pending.
 - During the power-up the clamp's limit cycle draws supply current peaks up to 109 uA (tt, 5.5 V) for about 20 us.
 - The supply current at ff, 125 C, 5.5 V is 31.8 uA, 20% under 40 uA; the specification holds it at the typical corner, where it is 26.4 uA.
 - PSRR at 100 kHz, a stretch row, is 34.2 dB at ff_hot, 2.7 V, 4.2 dB over its 30 dB.
