@@ -6,4 +6,4 @@ Cause, unloaded VREF: while the start-up holds the core, the trim tree's bias, w
 
 Cause, wake-up: the wake row is held at tt (27 C), ss_cold (-40 C) and ff_hot (125 C) only. At 125 C and 2.7 V the tt and ss transistors take longer through the same start-up than ff_hot's do, and the wake-up passes the project's 30 us.
 
-Fix: the circuit is unchanged. The datasheet now gives the load on VREF as the characterisation load, bounds the transit peaks with that load and states the unloaded case as failing. It also states that the wake-up fails its row at 2.7 V and 125 C with tt or ss transistors, and the README's open items say the same. Keeping VREF's pull-down on until the tree's bias is up would address the unloaded case, and was not tried.
+Fix: the circuit is unchanged. The datasheet now gives the load on VREF as the characterisation load, bounds the transit peaks with that load and states the unloaded case as failing. It also states that the wake-up fails its row at 2.7 V and 125 C with tt or ss transistors, and the README's open items and the wake_margin row of signoff/pending say the same. Keeping VREF's pull-down on until the tree's bias is up would address the unloaded case, and was not tried.
