@@ -108,7 +108,7 @@ make datasheet  # a whole signoff run, then the plots of doc/plots/ and the pict
 
 `make records` runs the benches that have no row (one PNP, noise, the trim tree alone, the trim pins, the headroom table and the output resistance) at the three corners into build/records/.
 
-CI (.ci/run in a clean clone of commit ffe259b, empty HOME, this machine's 8 cores) took 35 min 30 s of wall clock and 4 h 7 min of CPU time (14773 s user and 56 s system, measured with /usr/bin/time). The same run on commit 86af58c, which changed the plotting script, the documents and the trim bench's Python but no deck's analyses, gave every row the same figure and the same verdicts in 35 min 12 s and 4 h 7 min (14754 s user, 56 s system). Most of it is the trim bench (a fresh operating point at each of 34 temperatures for each of 33 runs) and the error model (30 samples and four nominal runs). On a machine with 2 cores that CPU time is about 2 h 4 min, beyond a CI limit of 120 minutes.
+CI (.ci/run in a clean clone of commit ffe259b, empty HOME, this machine's 8 cores) took 35 min 30 s of wall clock and 4 h 7 min of CPU time (14773 s user and 56 s system, measured with /usr/bin/time). The same run on commit 86af58c, which changed the plotting script, the documents and the trim bench's Python but no deck's analyses, gave every row the same figure and the same verdicts in 35 min 12 s and 4 h 7 min (14754 s user, 56 s system). Most of it is the trim bench (a fresh operating point at each of 34 temperatures for each of 33 runs) and the error model (30 samples and four nominal runs). On a machine with 2 cores that CPU time is about 2 h 4 min, beyond a CI limit of 120 minutes. On commit 82d1144, which changed only documents and the reason text of one row of signoff/pending, .ci/run in a clean clone with an empty HOME gave every row the same figure and the same verdicts but took 1 h 43 min 54 s of wall clock and 12 h 5 min of CPU time (43373 s user, 152 s system) on the 8 cores of this machine (Intel Xeon at 2.0 GHz), about three times the CPU time of the runs above. The cause of that difference was not looked into. That run would take about 6 h on 2 cores.
 
 ## Tools
 
