@@ -236,9 +236,9 @@ Review of the plan for transits, power-down and the whole block
      - 1 ms ramps at 2.7 V only, with a time step that follows the ramp.
      - ramp_peak_slow; .ci/run in a clean clone, timed in the README
    * - 31
-     - Unloaded, VREF floats while starting, so fast ramps and dips lift it far past 5%. Waking at 2.7 V, 125 C misses 30 us (tt, ss).
+     - Unloaded VREF floats while starting, so fast ramps and dips exceed 5%. Waking at 2.7 V, 125 C misses 30 us (tt, ss).
      - overstated datasheet
-     - Datasheet and README state both cases as failing.
-     - none, documents only
+     - Datasheet and README state both as failing.
+     - wake_margin row of ``signoff/pending``; unloaded case has none
 
 Later changes found while designing are in the design notes: the cascode bias referred to VSS, the weak-inversion second stage and input pair, the cascode length, the amplifier's own bias and clamp, the cascodes' Vds, the name of the enable net, the supply dips and ramps, the supply current, the DC sweeps that landed on false states (the line bench now ramps its supply in a transient, and the trim bench solves each temperature afresh), the trim search's slots, and the output cascode's bias for PSRR.

@@ -125,7 +125,7 @@ signoff/pending lists everything that is not met or not built, and CI prints it:
 
 Every other row holds at the sign-off corners. The rows met with less than 30% of margin are listed under Results: the supply current at every corner, the trimmed TC of the worst sample, the amplifier's input error sigma and the pair's offset sigma. PSRR at 100 kHz, a stretch row, is 4.2 dB over its 30 dB.
 
-CI's CPU time, 4 h 7 min, would take about 2 h 4 min on 2 cores, beyond a 120-minute CI limit. Each operating point of the whole reference needs ngspice's gmin stepping (about 4 s), and the trim bench solves 34 of them for each of its 33 runs.
+CI's CPU time, 4 h 7 min in the runs of ffe259b and 86af58c and 12 h 5 min in the run of 82d1144 (see Use), would take about 2 h 4 min and 6 h on 2 cores, beyond a 120-minute CI limit. Each operating point of the whole reference needs ngspice's gmin stepping (about 4 s), and the trim bench solves 34 of them for each of its 33 runs.
 
 The design notes in doc/notes/ describe every failure met so far, with its cause and fix. The review of the plan and of the builds, and the test or run that covers each finding, are in doc/design_review.rst.
 
