@@ -108,7 +108,7 @@ make datasheet  # a whole signoff run, then the plots of doc/plots/ and the pict
 
 `make records` runs the benches that have no row (one PNP, noise, the trim tree alone, the trim pins, the headroom table and the output resistance) at the three corners into build/records/.
 
-CI (.ci/run in a clean clone of commit ffe259b, empty HOME, this machine's 8 cores) took 35 min 30 s of wall clock and 4 h 7 min of CPU time (14773 s user and 56 s system, measured with /usr/bin/time). The same run on commit 86af58c, which changed the plotting script, the documents and the trim bench's Python but no deck's analyses, gave every row the same figure and the same verdicts in 35 min 12 s and 4 h 7 min (14754 s user, 56 s system). Most of it is the trim bench (a fresh operating point at each of 34 temperatures for each of 33 runs) and the error model (30 samples and four nominal runs). On a machine with 2 cores that CPU time is about 2 h 4 min, beyond a CI limit of 120 minutes. On commit 82d1144, which changed only documents and the reason text of one row of signoff/pending, .ci/run in a clean clone with an empty HOME gave every row the same figure and the same verdicts but took 1 h 43 min 54 s of wall clock and 12 h 5 min of CPU time (43373 s user, 152 s system) on the 8 cores of this machine (Intel Xeon at 2.0 GHz), about three times the CPU time of the runs above. The cause of that difference was not looked into. That run would take about 6 h on 2 cores.
+CI (.ci/run in a clean clone of commit ffe259b, empty HOME, this machine's 8 cores) took 35 min 30 s of wall clock and 4 h 7 min of CPU time (14773 s user and 56 s system, measured with /usr/bin/time). The same run on commit 86af58c, which changed the plotting script, the documents and the trim bench's Python but no deck's analyses, gave every row the same figure and the same verdicts in 35 min 12 s and 4 h 7 min (14754 s user, 56 s system). Most of it is the trim bench (a fresh operating point at each of 34 temperatures for each of 33 runs) and the error model (30 samples and four nominal runs). On a machine with 2 cores that CPU time is about 2 h 4 min, beyond a CI limit of 120 minutes. On commit 82d1144, which changed only documents and the reason text of one row of signoff/pending, .ci/run in a clean clone with an empty HOME gave every row the same figure and the same verdicts but took 1 h 43 min 54 s of wall clock and 12 h 5 min of CPU time (43373 s user, 152 s system) on the 8 cores of this machine (Intel Xeon at 2.0 GHz), about three times the CPU time of the runs above. The cause of that difference was not looked into. That run would take about 6 h on 2 cores. On commit 1729cb3 (documents only), .ci/run in a fresh clone beside the shared lock with an empty HOME and CI=true, whose signoff run also compared the limits with the lock (PASS), gave the same figures and verdicts in 1 h 35 min 42 s of wall clock and 11 h 22 min of CPU time (40768 s user, 143 s system), and `make` in a fresh clone with an empty HOME took 56 s (VREF 1.235 V, 26.36 uA).
 
 ## Tools
 
@@ -125,7 +125,7 @@ signoff/pending lists everything that is not met or not built, and CI prints it:
 
 Every other row holds at the sign-off corners. The rows met with less than 30% of margin are listed under Results: the supply current at every corner, the trimmed TC of the worst sample, the amplifier's input error sigma and the pair's offset sigma. PSRR at 100 kHz, a stretch row, is 4.2 dB over its 30 dB.
 
-CI's CPU time, 4 h 7 min in the runs of ffe259b and 86af58c and 12 h 5 min in the run of 82d1144 (see Use), would take about 2 h 4 min and 6 h on 2 cores, beyond a 120-minute CI limit. Each operating point of the whole reference needs ngspice's gmin stepping (about 4 s), and the trim bench solves 34 of them for each of its 33 runs.
+CI's CPU time, 4 h 7 min in the runs of ffe259b and 86af58c and 11 h 22 min to 12 h 5 min in the runs of 82d1144 and 1729cb3 (see Use), would take about 2 h 4 min and up to 6 h on 2 cores, beyond a 120-minute CI limit. Each operating point of the whole reference needs ngspice's gmin stepping (about 4 s), and the trim bench solves 34 of them for each of its 33 runs.
 
 The design notes in doc/notes/ describe every failure met so far, with its cause and fix. The review of the plan and of the builds, and the test or run that covers each finding, are in doc/design_review.rst.
 
